@@ -1,0 +1,43 @@
+# Boost pump build and checks
+
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG := signoff/boostpump.toml
+
+VVP := build/rtl/controller.vvp
+RTL := rtl/controller.sv rtl/controller_cosim.sv
+
+.PHONY: all rtl test test-python test-logic startup steady openloop trim ci clean
+
+all: rtl
+
+# controller for co-simulation
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -s controller_cosim -o $@ $(RTL)
+
+# own tests: measurement code and controller benches
+test: test-python test-logic
+
+test-python:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+test-logic: build/tests/controller_tb.vvp build/tests/controller_reset_tb.vvp
+	vvp -n build/tests/controller_tb.vvp
+	vvp -n build/tests/controller_reset_tb.vvp
+
+build/tests/%.vvp: tests/%.sv rtl/controller.sv
+	mkdir -p build/tests
+	iverilog -g2012 -Wall -o $@ rtl/controller.sv $<
+
+# one bench at one corner while designing
+startup steady openloop trim: rtl
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+ci:
+	.ci/run
+
+clean:
+	rm -rf build

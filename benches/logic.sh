@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Controller benches in Icarus
+set -euo pipefail
+
+out=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+
+# build and run the reset test
+echo "logic: reset test" >&2
+iverilog -g2012 -Wall -o "$out/controller_reset_tb.vvp" rtl/controller.sv tests/controller_reset_tb.sv
+vvp -n "$out/controller_reset_tb.vvp" > "$out/reset.log"
+grep -E '^reset_unknown_outputs = [0-9]+$' "$out/reset.log"
+
+# build and run the self-checking controller bench
+echo "logic: controller bench" >&2
+iverilog -g2012 -Wall -o "$out/controller_tb.vvp" rtl/controller.sv tests/controller_tb.sv
+vvp -n "$out/controller_tb.vvp" > "$out/controller.log"
+grep -E '^failures = [0-9]+$' "$out/controller.log" | sed 's/^failures/controller_failures/'

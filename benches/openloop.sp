@@ -1,0 +1,63 @@
+Boost pump open-loop output at 10 uA
+
+* top level and controller
+.include $ROOT/circuit/boostpump.sp
+.include $ROOT/circuit/controller_io.sp
+.model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
+
+* Loosen the charge tolerance and tighten the others, which saves a quarter of the
+* CPU time of the whole circuit against the defaults.
+* The steady bench prints the comparator threshold it gives against the trim search.
+.option chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
+
+* VOUT starts above its final value by the droop of the 1 us auxiliary lead
+.param t_en=0.1u
+.param t_stop=4.6u
+
+* supplies through the package and wiring resistance; the logic follows VDD here
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 2
+vdsup vddd_source 0 {vdd}
+rdsup vddd_source vddd 2
+
+* clock and pins; VREF at VDD keeps every decision low
+vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 6.05n 12.5n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 50n 0 50.1n {vdd})
+rrst rst_source rst_n 1k
+ven en_source 0 pwl(0 0 {t_en} 0 {t_en+0.1n} {vdd})
+ren en_source en 1k
+vrange range_source 0 {vdd}
+rrange range_source range 1k
+vtrim trim_source 0 0
+rt3 trim_source trim3 1k
+rt2 trim_source trim2 1k
+rt1 trim_source trim1 1k
+rt0 trim_source trim0 1k
+vref vref_source 0 {vdd}
+rref vref_source vref 5k
+cref vref 0 2p
+
+* the IP and its load
+xbp vdd vddd 0 clk rst_n en range trim3 trim2 trim1 trim0 vref vout boostpump
+cload vout 0 50p
+bload vout 0 i={10u}*tanh(v(vout)/0.05)
+
+* preset pump state, solved into an operating point
+.ic v(vout)=3.1 v(xbp.vwell)=3.2 v(xbp.xcore.n1a)={vdd} v(xbp.xcore.n1b)={vdd}
++ v(xbp.xcore.n2a)={2*vdd} v(xbp.xcore.n2b)={2*vdd} v(xbp.xcore.an1a)={vdd} v(xbp.xcore.an1b)={vdd}
++ v(xbp.xcore.an2a)={2*vdd} v(xbp.xcore.an2b)={2*vdd}
+
+.tran 0.2n {t_stop} 0 0.2n
+
+.control
+save nointernals
+run
+rusage totalcputime
+meas tran vout_v avg v(vout) from=3.6u to=4.6u
+meas tran vout_ripple_v pp v(vout) from=3.6u to=4.6u
+meas tran vout_early_v avg v(vout) from=2.6u to=3.6u
+meas tran vwell_v avg v(xbp.vwell) from=3.6u to=4.6u
+meas tran supply_ua avg i(vsup) from=3.6u to=4.6u
+.endc
+.end

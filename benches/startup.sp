@@ -1,0 +1,61 @@
+Boost pump start-up from 0 V, disable and restart
+
+* top level and controller
+.include $ROOT/circuit/boostpump.sp
+.include $ROOT/circuit/controller_io.sp
+.model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
+
+* Loosen the charge tolerance and tighten the others, which saves a quarter of the
+* CPU time of the whole circuit against the defaults.
+* The steady bench prints the comparator threshold it gives against the trim search.
+.option chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
+
+* schedule: start, settle, off until VOUT is below 0.5 V, restart, settle
+.param t_en1=0.35u
+.param t_off={t_en1 + 5.1u}
+.param t_en2={t_off + 1.2u}
+.param t_stop={t_en2 + 4.7u}
+
+* supplies through the package and wiring resistance
+vsup vdd_source 0 pwl(0 0 0.2u {vdd})
+rsup vdd_source vdd 2
+vdsup vddd_source 0 pwl(0 0 0.2u {vddd})
+rdsup vddd_source vddd 2
+
+* clock and pins, with source resistance and real edges
+vclk clk_source 0 pulse(0 {vddd} 0.25u 0.2n 0.2n 6.05n 12.5n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 0.3u 0 0.3001u {vddd})
+rrst rst_source rst_n 1k
+ven en_source 0 pwl(0 0 {t_en1} 0 {t_en1+0.1n} {vddd} {t_off} {vddd} {t_off+0.1n} 0 {t_en2} 0 {t_en2+0.1n} {vddd})
+ren en_source en 1k
+vrange range_source 0 {vddd*range_sel}
+rrange range_source range 1k
+vtrim trim_source 0 0
+rt3 trim_source trim3 1k
+rt2 trim_source trim2 1k
+rt1 trim_source trim1 1k
+rt0 trim_source trim0 1k
+vref vref_source 0 {vref}
+rref vref_source vref 5k
+cref vref 0 2p
+
+* the IP and its load; the load current fades below 0.2 V like a real sink
+xbp vdd vddd 0 clk rst_n en range trim3 trim2 trim1 trim0 vref vout boostpump
+cload vout 0 50p
+bload vout 0 i={10u}*tanh(v(vout)/0.05)
+
+* bench discharge while disabled, so the off time stays short
+sdis vout 0 0 en_source discharge
+.model discharge sw vt={-0.5*vddd} vh=0.05 ron=5k roff=1e12
+
+.tran 0.2n {t_stop} 0 0.2n uic
+
+.control
+save nointernals
+run
+rusage totalcputime
+listing e > listing.txt
+write startup.raw
+.endc
+.end

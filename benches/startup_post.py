@@ -1,0 +1,58 @@
+"""Start-up bench figures"""
+
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+
+from tools import pumpbench, waveform  # noqa: E402
+from tools.measure import _figure  # noqa: E402
+
+SETTLED_WINDOW = 1.0e-6
+RESTART_LIMIT = 0.5
+BAND_PCT = 3
+
+
+def main():
+    target = pumpbench.range_volts(os.environ.get("SIGNOFF_RANGE_SEL"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    raw, devices = pumpbench.open_run(pumpbench.run_folder(), "startup")
+    t = raw.time
+    out = raw.vector("vout")
+
+    # find the schedule in the enable pin
+    rises, falls = pumpbench.enable_edges(t, raw.vector("en"), vddd)
+    if len(rises) != 2 or len(falls) != 1:
+        raise pumpbench.BenchError(f"enable rose {len(rises)} and fell {len(falls)} times, expected 2 and 1")
+    starts = (rises[0], rises[1])
+    ends = (falls[0], t[-1])
+
+    # the restart must begin below 0.5 V
+    restart = float(waveform.mean_and_ripple(t, out, rises[1] - 1e-9, rises[1])[0])
+    lines = [_figure("restart_vout_v", restart)]
+    if restart >= RESTART_LIMIT:
+        raise pumpbench.BenchError(f"VOUT is {restart:.3f} V at the restart, not below {RESTART_LIMIT} V")
+
+    # settled error and settling of each start
+    decision = raw.vector(pumpbench.DECISION)
+    for number, (start, end) in enumerate(zip(starts, ends), 1):
+        figures = pumpbench.regulation(t, out, decision, vdd, target, end - SETTLED_WINDOW, end)
+        lines.append(_figure("error_pct", figures["error_pct"]))
+        lines.append(_figure("ripple_mv", figures["ripple_mv"]))
+        lines.append(f"# start {number}: mean {figures['mean_v']:.4f} V over {figures['cycles']} limit cycles")
+        inside = t <= end
+        settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)
+        lines.append(_figure("settle_us", settle * 1e6))
+
+    # stress over the whole run
+    lines += pumpbench.stress_lines(raw, devices)
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, OSError) as error:
+        print(f"startup_post: {error}", file=sys.stderr)
+        sys.exit(1)

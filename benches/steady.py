@@ -1,0 +1,160 @@
+"""Steady-state bench: trim the die, then run the whole circuit from preset nodes"""
+
+import os
+import subprocess
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+
+from tools import pumpbench, trim_search, waveform  # noqa: E402
+from tools.measure import _figure  # noqa: E402
+
+T_ENABLE = 0.1e-6
+T_WINDOW = 1.0e-6
+T_STOP = 3.4e-6
+LEAD_DROOP = 0.1
+
+DECK = """Boost pump steady state, trim code {code}
+.include {header}
+.include {netlist}
+.include {root}/circuit/boostpump.sp
+.include {root}/circuit/controller_io.sp
+.model controller_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/controller.vvp"] delay=150p
+
+* Loosen the charge tolerance and tighten the others, which saves a quarter of the
+* CPU time of the whole circuit against the defaults.
+* The steady bench prints the comparator threshold it gives against the trim search.
+.option chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
+
+* supplies through the package and wiring resistance
+vsup vdd_source 0 {vdd}
+rsup vdd_source vdd 2
+vdsup vddd_source 0 {vddd}
+rdsup vddd_source vddd 2
+
+* clock and pins
+vclk clk_source 0 pulse(0 {vddd} 0 0.2n 0.2n 6.05n 12.5n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 50n 0 50.1n {vddd})
+rrst rst_source rst_n 1k
+ven en_source 0 pwl(0 0 {t_enable} 0 {t_enable_end} {vddd})
+ren en_source en 1k
+vrange range_source 0 {range_level}
+rrange range_source range 1k
+{trim_sources}
+vref vref_source 0 {vref}
+rref vref_source vref 5k
+cref vref 0 2p
+
+* the IP and its load
+xbp vdd vddd 0 clk rst_n en range trim3 trim2 trim1 trim0 vref vout boostpump
+cload vout 0 50p
+bload vout 0 i={{10u}}*tanh(v(vout)/0.05)
+
+* preset state, solved into an operating point; VOUT starts above target by the
+* droop of the auxiliary lead
+.ic v(vout)={vout_preset} v(xbp.vwell)={vwell_preset}
++ v(xbp.xcore.n1a)={vdd} v(xbp.xcore.n1b)={vdd} v(xbp.xcore.an1a)={vdd} v(xbp.xcore.an1b)={vdd}
++ v(xbp.xcore.n2a)={n2_preset} v(xbp.xcore.n2b)={n2_preset}
++ v(xbp.xcore.an2a)={n2_preset} v(xbp.xcore.an2b)={n2_preset}
+
+.tran 0.2n {t_stop} 0 0.2n
+
+.control
+save nointernals
+run
+rusage totalcputime
+listing e > listing.txt
+write steady.raw
+.endc
+.end
+"""
+
+
+def trim_lines(code, vddd):
+    pattern = trim_search.pattern_of(code)
+    lines = []
+    for bit in range(4):
+        level = vddd if pattern >> bit & 1 else 0
+        lines.append(f"vtrim{bit} trim{bit}_source 0 {level}")
+        lines.append(f"rtrim{bit} trim{bit}_source trim{bit} 1k")
+    return "\n".join(lines)
+
+
+def deck_text(header, netlist, range_sel, code, vdd, vddd, vref):
+    target = pumpbench.RANGES[range_sel]
+    return DECK.format(
+        code=code, header=header, netlist=netlist,
+        root=ROOT, vdd=vdd, vddd=vddd, vref=vref,
+        t_enable=T_ENABLE, t_enable_end=T_ENABLE + 0.1e-9, range_level=vddd * range_sel,
+        trim_sources=trim_lines(code, vddd), vout_preset=target + LEAD_DROOP,
+        vwell_preset=3 * vdd * 0.9, n2_preset=2 * vdd, t_stop=T_STOP)
+
+
+def simulate(folder, text):
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(trim_search.spiceinit_text())
+    with open(os.path.join(folder, "steady.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, "steady.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", "steady.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise pumpbench.BenchError(f"ngspice exited with {status}, see {folder}/steady.log")
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = pumpbench.run_folder()
+    range_sel = int(os.environ["SIGNOFF_RANGE_SEL"])
+    target = pumpbench.range_volts(range_sel)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+
+    # choose the die's code at 1.2 V and 27 C on divider and comparator
+    trim_folder = os.path.join(folder, "trim")
+    os.makedirs(trim_folder, exist_ok=True)
+    trim = trim_search.run_trim(header, netlist, range_sel, trim_folder, vref=vref)
+    lines = [_figure("code", trim.code)]
+
+    # run the whole circuit with the code held
+    simulate(folder, deck_text(header, netlist, range_sel, trim.code, vdd, vddd, vref))
+    raw, devices = pumpbench.open_run(folder, "steady")
+    t = raw.time
+    end = t[-1]
+    if end < T_STOP * (1 - 1e-6):
+        raise pumpbench.BenchError(f"the run stopped at {end:.4g} s, before {T_STOP:g} s")
+    figures = pumpbench.regulation(t, raw.vector("vout"), raw.vector(pumpbench.DECISION), vdd,
+                                   target, T_WINDOW, end)
+    power = waveform.delivered_power(t, raw.vector("vdd"), raw.current("vsup"),
+                                               figures["start"], figures["end"])
+    if power <= 0:
+        raise pumpbench.BenchError(f"the VDD source delivers {power:.3g} W")
+    window = (figures["end"] - figures["start"]) * 1e6
+    lines += [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
+              _figure("mean_v", figures["mean_v"]), _figure("power_uw", power * 1e6),
+              _figure("limit_cycles", figures["cycles"]), _figure("window_us", window)]
+    if window < 2:
+        raise pumpbench.BenchError(f"whole limit cycles span only {window:.2f} us, not 2 us")
+
+    # threshold seen by the comparator in the circuit, against the trim's prediction
+    low, high, threshold = pumpbench.decision_threshold(
+        t, raw.vector("vout"), raw.vector("xbp.cmp_clk"), raw.vector(pumpbench.DECISION), vdd,
+        figures["start"], figures["end"])
+    lines += [_figure("threshold_v", threshold), _figure("threshold_band_mv", (low - high) * 1e3),
+              _figure("trim_threshold_v", trim.code_threshold_v)]
+
+    # stress from the main pump's start to the end
+    lines += pumpbench.stress_lines(raw, devices, T_WINDOW, end)
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, OSError, RuntimeError) as error:
+        print(f"steady: {error}", file=sys.stderr)
+        sys.exit(1)

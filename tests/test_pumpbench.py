@@ -1,0 +1,154 @@
+"""Tests of the whole-circuit bench figures"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from tools import pumpbench  # noqa: E402
+from tools.rawfile import write_raw  # noqa: E402
+from tools.stress import StressError, parse_listing  # noqa: E402
+
+VDD = 1.2
+PERIOD = 50e-9
+
+
+def sawtooth(cycles, low, high, points_per_cycle=200):
+    """Output that jumps from low to high at each cycle start and falls linearly back."""
+    t = np.linspace(0, cycles * PERIOD, cycles * points_per_cycle + 1)
+    phase = (t % PERIOD) / PERIOD
+    out = high - (high - low) * phase
+    marker = np.where(phase > 0.5, VDD, 0.0)
+    return t, out, marker
+
+
+def clocked_comparator(threshold, samples=400, step=5e-9):
+    """A slow output ramp up and down, with decisions of an ideal comparator."""
+    t = np.arange(0, samples * step, step / 20)
+    out = threshold + 0.1 * np.sin(2 * np.pi * t / (samples * step / 3))
+    clock = np.where((t % step) < step / 2, VDD, 0.0)
+    decision = np.zeros_like(t)
+    for edge in np.arange(0, t[-1], step):
+        sampled = np.interp(edge, t, out)
+        decision[(t > edge + 1e-9) & (t <= edge + step + 1e-9)] = VDD if sampled > threshold else 0.0
+    return t, out, clock, decision
+
+
+class RangeTest(unittest.TestCase):
+    def test_values(self):
+        print("range pin to volts")
+        self.assertEqual(pumpbench.range_volts("0"), 2.0)
+        self.assertEqual(pumpbench.range_volts("1"), 2.6)
+
+    def test_garbled(self):
+        for text in (None, "", "2", "one"):
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.range_volts(text)
+
+
+class EnableTest(unittest.TestCase):
+    def test_edges(self):
+        print("enable edges")
+        t = np.linspace(0, 10e-6, 10001)
+        enable = np.where((t > 1e-6) & (t < 4e-6) | (t > 7e-6), VDD, 0.0)
+        rises, falls = pumpbench.enable_edges(t, enable, VDD)
+        self.assertEqual(len(rises), 2)
+        self.assertEqual(len(falls), 1)
+        self.assertAlmostEqual(rises[0], 1e-6, delta=2e-9)
+        self.assertAlmostEqual(rises[1], 7e-6, delta=2e-9)
+        self.assertAlmostEqual(falls[0], 4e-6, delta=2e-9)
+
+
+class RegulationTest(unittest.TestCase):
+    def test_sawtooth(self):
+        print("mean, error and ripple of a sawtooth")
+        t, out, marker = sawtooth(40, 1.98, 2.04)
+        figures = pumpbench.regulation(t, out, marker, VDD, 2.0, 0.1e-6, 1.9e-6)
+        self.assertAlmostEqual(figures["mean_v"], 2.01, delta=5e-4)
+        self.assertAlmostEqual(figures["error_pct"], 0.5, delta=0.025)
+        self.assertAlmostEqual(figures["ripple_mv"], 60, delta=0.5)
+
+    def test_error_sign(self):
+        print("error is the distance to the target on either side")
+        t, out, marker = sawtooth(40, 1.92, 1.96)
+        below = pumpbench.regulation(t, out, marker, VDD, 2.0, 0.1e-6, 1.9e-6)
+        self.assertAlmostEqual(below["error_pct"], 3.0, delta=0.02)
+
+    def test_no_cycles(self):
+        t = np.linspace(0, 2e-6, 2001)
+        with self.assertRaises(ValueError):
+            pumpbench.regulation(t, np.full_like(t, 2.0), np.zeros_like(t), VDD, 2.0, 0.1e-6, 1.9e-6)
+
+
+class ThresholdTest(unittest.TestCase):
+    def test_known_threshold(self):
+        print("comparator threshold from its decisions")
+        t, out, clock, decision = clocked_comparator(1.98)
+        low, high, middle = pumpbench.decision_threshold(t, out, clock, decision, VDD, 0, t[-1], delay=2e-9)
+        self.assertLess(low, 1.98 + 5e-4)
+        self.assertGreater(high, 1.98 - 5e-4)
+        self.assertLess(high - low, 0.01)
+        self.assertAlmostEqual(middle, 1.98, delta=0.002)
+
+    def test_inverted_decision(self):
+        print("an inverted decision shows as overlapping brackets")
+        t, out, clock, decision = clocked_comparator(1.98)
+        low, high, _ = pumpbench.decision_threshold(t, out, clock, VDD - decision, VDD, 0, t[-1], delay=2e-9)
+        self.assertGreater(low, high)
+
+    def test_stuck_decision(self):
+        t, out, clock, decision = clocked_comparator(1.98)
+        with self.assertRaises(pumpbench.BenchError):
+            pumpbench.decision_threshold(t, out, clock, np.zeros_like(t), VDD, 0, t[-1])
+
+    def test_no_clock(self):
+        t, out, clock, decision = clocked_comparator(1.98)
+        with self.assertRaises(pumpbench.BenchError):
+            pumpbench.decision_threshold(t, out, np.zeros_like(t), decision, VDD, 0, t[-1])
+
+
+class StressLinesTest(unittest.TestCase):
+    LISTING = "\n".join([
+        "\tlisting",
+        "     1 : two-device circuit",
+        "    10 : n.xa.nsg13_lv_nmos a_d a_g 0 0 xa:sg13g2_lv_nmos_psp w= 1e-06 l= 1.3e-07",
+        "    11 : n.xb.nsg13_hv_pmos b_d b_g b_s b_b xb:sg13g2_hv_pmos_psp w= 1e-06 l= 4e-07",
+    ])
+
+    def write(self, folder, names):
+        t = np.linspace(0, 1e-6, 101)
+        columns = {"time": t, "v(a_d)": 1.0 + 0.2 * (t > 0.5e-6), "v(a_g)": np.full_like(t, 1.2),
+                   "v(b_d)": np.full_like(t, 2.0), "v(b_g)": np.full_like(t, 0.5),
+                   "v(b_s)": np.full_like(t, 3.0), "v(b_b)": np.full_like(t, 2.9),
+                   "v(xbp.xcore.n1a)": np.full_like(t, 0.9), "v(xbp.xcore.n1b)": np.full_like(t, 0.7)}
+        path = os.path.join(folder, "run.raw")
+        write_raw(path, names, ["time"] + ["voltage"] * (len(names) - 1), np.column_stack([columns[n] for n in names]))
+        return pumpbench.read_raw(path)
+
+    def test_figures(self):
+        print("stress lines of a two-device circuit")
+        with tempfile.TemporaryDirectory() as folder:
+            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)",
+                     "v(xbp.xcore.n1a)", "v(xbp.xcore.n1b)"]
+            raw = self.write(folder, names)
+            lines = pumpbench.stress_lines(raw, parse_listing(self.LISTING))
+        figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+        self.assertAlmostEqual(float(figures["lv_max_v"]), 1.2, places=6)
+        self.assertAlmostEqual(float(figures["hv_max_v"]), 2.5, places=6)
+        self.assertAlmostEqual(float(figures["well_fwd_max_v"]), 0.1, places=6)
+        self.assertAlmostEqual(float(figures["n1_min_v"]), 0.7, places=6)
+
+    def test_missing_stage_node(self):
+        with tempfile.TemporaryDirectory() as folder:
+            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)", "v(xbp.xcore.n1a)"]
+            raw = self.write(folder, names)
+            with self.assertRaises(StressError):
+                pumpbench.stress_lines(raw, parse_listing(self.LISTING))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,97 @@
+"""Figures of the whole-circuit benches from their raw files"""
+
+import os
+
+import numpy as np
+
+from tools import waveform
+from tools.measure import _figure
+from tools.rawfile import read_raw
+from tools.stress import device_stress, read_listing
+
+RANGES = {0: 2.0, 1: 2.6}
+STAGE1_NODES = ("xbp.xcore.n1a", "xbp.xcore.n1b")
+DECISION = "xbp.dec"
+LOGIC_LEVEL = 0.5
+
+
+class BenchError(ValueError):
+    pass
+
+
+def range_volts(text):
+    """Output of the range pin value as the sign-off tool passes it."""
+    try:
+        selected = int(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"range {text!r} is not 0 or 1") from None
+    if selected not in RANGES:
+        raise BenchError(f"range {selected} is not 0 or 1")
+    return RANGES[selected]
+
+
+def enable_edges(t, enable, vddd):
+    """Rising and falling times of the enable pin at half its supply."""
+    level = LOGIC_LEVEL * vddd
+    return (list(waveform.crossings(t, enable, level, "rise")),
+            list(waveform.crossings(t, enable, level, "fall")))
+
+
+def regulation(t, out, decision, vdd, target, t0, t1):
+    """Mean, error and ripple over the whole limit cycles in [t0, t1]."""
+    cycles = waveform.whole_cycles(t, decision, LOGIC_LEVEL * vdd, t0, t1)
+    mean, ripple = waveform.mean_and_ripple(t, out, cycles.start, cycles.end)
+    return {"mean_v": mean, "error_pct": abs(mean - target) / target * 100,
+            "ripple_mv": ripple * 1e3, "cycles": cycles.count, "start": cycles.start,
+            "end": cycles.end}
+
+
+def decision_threshold(t, out, clock, decision, vdd, t0, t1, delay=5e-9):
+    """Output level at which the comparator turns, from its own decisions in [t0, t1].
+
+    The output is sampled at each rising clock edge and the decision read
+    delay later. Returns the highest output that read low, the lowest that read
+    high, and their mean; the first exceeds the second where decisions overlap.
+    """
+    level = LOGIC_LEVEL * vdd
+    edges = waveform.crossings(t, clock, level, "rise")
+    edges = edges[(edges >= t0) & (edges + delay <= min(t1, t[-1]))]
+    if edges.size == 0:
+        raise BenchError("the comparator clock never rose in the window")
+    at_edge = np.interp(edges, t, out)
+    high = np.interp(edges + delay, t, decision) > level
+    if high.all() or not high.any():
+        raise BenchError(f"all {edges.size} decisions read {'high' if high.all() else 'low'}")
+    highest_low = float(at_edge[~high].max())
+    lowest_high = float(at_edge[high].min())
+    return highest_low, lowest_high, (highest_low + lowest_high) / 2
+
+
+def stress_lines(raw, devices, t0=None, t1=None):
+    """Stress, forward bias and lowest stage-1 node, as printed figures."""
+    results = device_stress(raw, devices, t0, t1, STAGE1_NODES)
+    names = (("lv_max_v", "lv_max_v"), ("hv_max_v", "hv_max_v"),
+             ("well_fwd_max_v", "well_fwd_max_v"), ("body_fwd_max_v", "body_fwd_max_v"),
+             ("node_min_v", "n1_min_v"))
+    lines = []
+    for key, printed in names:
+        if key not in results:
+            raise BenchError(f"{printed} was not measured")
+        peak = results[key]
+        lines.append(_figure(printed, peak.value))
+        where = f"node {peak.detail}" if peak.device is None else f"{peak.device.label} {peak.detail}"
+        lines.append(f"# {printed} at {where}, t = {peak.time * 1e6:.4f} us")
+    return lines
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set")
+    return folder
+
+
+def open_run(folder, stem):
+    raw = read_raw(os.path.join(folder, f"{stem}.raw"))
+    devices = read_listing(os.path.join(folder, "listing.txt"))
+    return raw, devices
