@@ -6,13 +6,14 @@ Boost pump open-loop output at 10 uA
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
 
 * Loosen the charge tolerance and tighten the others, which saves a quarter of the
-* CPU time of the whole circuit against the defaults.
-* The steady bench prints the comparator threshold it gives against the trim search.
-.option chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
+* CPU time. The steady bench prints the comparator threshold under these settings
+* against the trim search. The step is capped at 0.1 ns, because a latch that
+* regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
+.option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * VOUT starts above its final value by the droop of the 1 us auxiliary lead
 .param t_en=0.1u
-.param t_stop=4.6u
+.param t_stop=3.2u
 
 * supplies through the package and wiring resistance; the logic follows VDD here
 vsup vdd_source 0 {vdd}
@@ -48,16 +49,16 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 + v(xbp.xcore.n2a)={2*vdd} v(xbp.xcore.n2b)={2*vdd} v(xbp.xcore.an1a)={vdd} v(xbp.xcore.an1b)={vdd}
 + v(xbp.xcore.an2a)={2*vdd} v(xbp.xcore.an2b)={2*vdd}
 
-.tran 0.2n {t_stop} 0 0.2n
+.tran 0.1n {t_stop} 0 0.1n
 
 .control
 save nointernals
 run
 rusage totalcputime
-meas tran vout_v avg v(vout) from=3.6u to=4.6u
-meas tran vout_ripple_v pp v(vout) from=3.6u to=4.6u
-meas tran vout_early_v avg v(vout) from=2.6u to=3.6u
-meas tran vwell_v avg v(xbp.vwell) from=3.6u to=4.6u
-meas tran supply_ua avg i(vsup) from=3.6u to=4.6u
+meas tran vout_v avg v(vout) from=2.2u to=3.2u
+meas tran vout_ripple_v pp v(vout) from=2.2u to=3.2u
+meas tran vout_early_v avg v(vout) from=1.2u to=2.2u
+meas tran vwell_v avg v(xbp.vwell) from=2.2u to=3.2u
+meas tran supply_ua avg i(vsup) from=2.2u to=3.2u
 .endc
 .end

@@ -6,9 +6,10 @@ Boost pump start-up from 0 V, disable and restart
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
 
 * Loosen the charge tolerance and tighten the others, which saves a quarter of the
-* CPU time of the whole circuit against the defaults.
-* The steady bench prints the comparator threshold it gives against the trim search.
-.option chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
+* CPU time. The steady bench prints the comparator threshold under these settings
+* against the trim search. The step is capped at 0.1 ns, because a latch that
+* regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
+.option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * schedule: start, settle, off until VOUT is below 0.5 V, restart, settle
 .param t_en1=0.35u
@@ -49,7 +50,7 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 sdis vout 0 0 en_source discharge
 .model discharge sw vt={-0.5*vddd} vh=0.05 ron=5k roff=1e12
 
-.tran 0.2n {t_stop} 0 0.2n uic
+.tran 0.1n {t_stop} 0 0.1n uic
 
 .control
 save nointernals

@@ -23,9 +23,10 @@ DECK = """Boost pump steady state, trim code {code}
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/controller.vvp"] delay=150p
 
 * Loosen the charge tolerance and tighten the others, which saves a quarter of the
-* CPU time of the whole circuit against the defaults.
-* The steady bench prints the comparator threshold it gives against the trim search.
-.option chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
+* CPU time. The steady bench prints the comparator threshold under these settings
+* against the trim search. The step is capped at 0.1 ns, because a latch that
+* regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
+.option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * supplies through the package and wiring resistance
 vsup vdd_source 0 {vdd}
@@ -59,7 +60,7 @@ bload vout 0 i={{10u}}*tanh(v(vout)/0.05)
 + v(xbp.xcore.n2a)={n2_preset} v(xbp.xcore.n2b)={n2_preset}
 + v(xbp.xcore.an2a)={n2_preset} v(xbp.xcore.an2b)={n2_preset}
 
-.tran 0.2n {t_stop} 0 0.2n
+.tran 0.1n {t_stop} 0 0.1n
 
 .control
 save nointernals

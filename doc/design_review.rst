@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan of the pump was reviewed twice before and during the first circuit, by reading it against the
+specification and working concrete cases by hand. The table keeps each finding that held, in the
+order in which it was raised, with the fix that the circuit carries and the run that covers it. The
+runs named are the benches of ``signoff/boostpump.toml``, run by CI at every corner. A finding on a part
+that is not built yet points at its open item in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 38 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Plates driven one slot each left both N2 nodes low, so each output switch conducted backwards from
+       VOUT (open-loop output near 2.57 V at ss_cold, ripple up to 166 mV at ff_hot).
+     - high
+     - The plate phases are complementary, and the phase driver orders the four plates within each
+       change: the C1 plates never high together, the C2 plates never low together.
+     - openloop at ss_cold; steady ripple at ff_hot; steady power at tt
+   * - With pulse skipping the mean sits above the comparator threshold, and with half a trim step and
+       drift the error passed 3 % at ff_hot in the 2.0 V range.
+     - high
+     - The code-0 thresholds lie 1.0 % (2.0 V range) and 0.7 % (2.6 V range) below the range value, and
+       every trim search aims there. In this circuit the packets are smaller than planned, and the
+       mean sits near the threshold rather than above it, so the offset shows as a constant error
+       of about 1 %.
+     - steady error at every corner and range; trim trimmed error
+   * - Two packets per decision in the 2.0 V range gave about 124 mV of ripple at ff_hot, wider than the
+       settling band.
+     - high
+     - Half-rate pumping in the 2.0 V range and C2 of 2 pF. A second decision per cycle is not allowed
+       by the specification.
+     - steady ripple at ff_hot, range 0; settling row (the model, not built yet)
+   * - Stage-1 nodes fell to about 0.4 V after a large transfer, 3.4 V below the switch wells.
+     - high
+     - C1 is twice C2, and the wells of the stage-2 input switches follow the auxiliary N2 instead of
+       sitting at VWELL. The lowest N1 is printed.
+     - steady hv stress at ff_hot, range 0; steady n1_min_v
+   * - VWELL against VOUT at start-up and after disable passed 3.3 V after 7 to 11 us.
+     - medium
+     - Auxiliary lead of eight cycles and a five-diode clamp from VWELL to VOUT. The start-up bench
+       disables the pump until VOUT is below 0.5 V and restarts.
+     - startup hv stress at every corner
+   * - The precharge switch gate could not be driven from 0 V to 2 VDD by lv logic.
+     - medium
+     - Bootstrapped precharge. Its bootstrap PMOS is gated by the precharge phase, because a gate at
+       VDD left too little drive (design failure note on the precharge gate).
+     - startup and steady stress; openloop at ss_cold
+   * - A plate could rise before its N1 had been precharged, pulling N1 below ground.
+     - low
+     - One cycle precharges both stage-1 nodes with all main plates low before the main pump starts.
+     - logic (controller bench); startup stress
+   * - A phase decoded from two flops on one edge can glitch.
+     - low
+     - Every phase is a flop output.
+     - logic (controller bench and reset test)
+   * - CI time: at a fixed 20 ps step the whole circuit would cost 17,000 to 19,000 CPU seconds.
+     - high
+     - Edges by breakpoints and a 0.2 ns step cap. The whole circuit still costs about 85 CPU seconds
+       per simulated microsecond, over five times the plan's estimate, so the start-up runs are the
+       longest; their time is printed by CI.
+     - the CI run time
+   * - With VWELL at about 3.5 V as the well of the precharge PMOS, its gate in the precharge window was
+       3.5 V below its well at ff_hot, and at ss_cold the reverse body bias left it almost no current.
+     - high
+     - The precharge PMOS and its bootstrap PMOS sit in a well on the auxiliary N1, which is at VDD
+       while precharging and at 2 VDD while boosted. The second well held by the auxiliary first stage,
+       which was proposed, still left 1.6 uA per 10 um at ss_cold (design failure note on the switch
+       wells).
+     - startup and steady hv stress at ff_hot; openloop at ss_cold
+   * - The NMOS of each stage-2 control inverter had its drain on a node boosted to 3.6 V at ff_hot
+       against a substrate body.
+     - high
+     - The NMOS sits in an isolated p-well tied to its source, in a deep n-well on VWELL, with both
+       junctions in the schematic. The stress measurement includes every body terminal.
+     - steady and startup hv stress at ff_hot
+   * - With two plate phases, an output switch conducted while its own plate moved.
+     - high
+     - Four plate phases as above. The current of the output switches during their plate edges is not
+       measured yet.
+     - steady ripple; open item output_switch_edge_current
+   * - The lv drivers and the comparator run from a supply that may reach 1.32 V, the lv limit, so any
+       overshoot on a switching node breaks it.
+     - high
+     - Not fixed. The drivers stay lv, because hv drivers would add about 80 uW of switching power
+       against a 130 uW budget. The lv stress figures at ff_hot show the case.
+     - startup and steady lv stress at ff_hot
+   * - Start-up forward-biases the wells before VWELL and the auxiliary nodes are up, and nothing fails.
+     - medium
+     - Partly. The auxiliary switches have their wells on their own higher node, and the start-up bench
+       prints the worst well forward bias. VWELL is not held at VDD while disabled, and no gate on the
+       forward bias exists yet.
+     - startup well_fwd_max_v; open item startup_well_bias
