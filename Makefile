@@ -7,7 +7,7 @@ CONFIG := signoff/boostpump.toml
 VVP := build/rtl/controller.vvp
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 
-.PHONY: all rtl test test-python test-logic startup steady openloop trim ci clean
+.PHONY: all rtl test test-python test-logic test-cosim startup steady openloop trim logic ci clean
 
 all: rtl
 
@@ -19,7 +19,7 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -s controller_cosim -o $@ $(RTL)
 
 # own tests: measurement code and controller benches
-test: test-python test-logic
+test: test-python test-logic test-cosim
 
 test-python:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -28,12 +28,15 @@ test-logic: build/tests/controller_tb.vvp build/tests/controller_reset_tb.vvp
 	vvp -n build/tests/controller_tb.vvp
 	vvp -n build/tests/controller_reset_tb.vvp
 
+test-cosim: rtl
+	bash tests/run_controller_io_check.sh
+
 build/tests/%.vvp: tests/%.sv rtl/controller.sv
 	mkdir -p build/tests
 	iverilog -g2012 -Wall -o $@ rtl/controller.sv $<
 
 # one bench at one corner while designing
-startup steady openloop trim: rtl
+startup steady openloop trim logic: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 ci:

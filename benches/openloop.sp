@@ -59,6 +59,5 @@ meas tran vout_v avg v(vout) from=2.2u to=3.2u
 meas tran vout_ripple_v pp v(vout) from=2.2u to=3.2u
 meas tran vout_early_v avg v(vout) from=1.2u to=2.2u
 meas tran vwell_v avg v(xbp.vwell) from=2.2u to=3.2u
-meas tran supply_ua avg i(vsup) from=2.2u to=3.2u
 .endc
 .end

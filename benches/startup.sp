@@ -13,9 +13,9 @@ Boost pump start-up from 0 V, disable and restart
 
 * schedule: start, settle, off until VOUT is below 0.5 V, restart, settle
 .param t_en1=0.35u
-.param t_off={t_en1 + 5.1u}
-.param t_en2={t_off + 1.2u}
-.param t_stop={t_en2 + 4.7u}
+.param t_off={t_en1 + 5.0u}
+.param t_en2={t_off + 0.5u}
+.param t_stop={t_en2 + 4.6u}
 
 * supplies through the package and wiring resistance
 vsup vdd_source 0 pwl(0 0 0.2u {vdd})

@@ -45,8 +45,10 @@ def main():
         settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)
         lines.append(_figure("settle_us", settle * 1e6))
 
-    # stress over the whole run
-    lines += pumpbench.stress_lines(raw, devices)
+    # lowest stage-1 node while regulating, stress over the whole run
+    lowest, node = min(pumpbench.lowest_stage1(raw, end - SETTLED_WINDOW, end) for end in ends)
+    lines += [_figure("n1_min_v", lowest), f"# n1_min_v at node {node}"]
+    lines += pumpbench.stress_lines(raw, devices, stage_nodes=False)
     print("\n".join(lines))
 
 

@@ -76,12 +76,12 @@ xcw vwell vss cap_cmim w=18u l=18u
 * 0.5 pF holds vwell between aux packets
 
 * clamp keeps vwell - vout below 3.3 V at start-up and after disable
-xd1 k1 k1 vwell vwell sg13_hv_pmos w=1u l=1u
-xd2 k2 k2 k1 k1 sg13_hv_pmos w=1u l=1u
-xd3 k3 k3 k2 k2 sg13_hv_pmos w=1u l=1u
-xd4 k4 k4 k3 k3 sg13_hv_pmos w=1u l=1u
-xd5 vout vout k4 k4 sg13_hv_pmos w=1u l=1u
-* five diodes in own wells, about 2.6 V at ff_hot and 3.4 V at ss_cold
+xd1 k1 k1 vwell vwell sg13_hv_pmos w=20u l=0.45u
+xd2 k2 k2 k1 k1 sg13_hv_pmos w=20u l=0.45u
+xd3 k3 k3 k2 k2 sg13_hv_pmos w=20u l=0.45u
+xd4 vout vout k3 k3 sg13_hv_pmos w=20u l=0.45u
+* four wide diodes in own wells; narrow ones let VWELL reach 3.34 V above
+* VOUT at tt while the auxiliary pump charged it with VOUT still at 0 V
 .ends pump_core
 
 .subckt aux_branch n1 n2 n1x n2x vout vdd vss pl1 pl2 prg w1 w2 wout

@@ -37,6 +37,8 @@ module controller #(
   logic [COUNT_WIDTH-1:0] lead_count;
   logic                   range_q;
   logic                   split;
+  logic                   charging;
+  logic                   fast;
   logic                   dec_q;
   logic                   cycle_start;
   logic                   next_run;
@@ -68,10 +70,13 @@ module controller #(
   // The first main cycle runs whatever dec says, because dec_q is only trusted in RUN.
   assign next_run = (next_mode == RUN) && !(mode == RUN && dec_q);
 
+  // Pump at full rate in range 1, and in range 0 until the output first reads high
+  assign fast = range_q || charging || mode == PRECHARGE;
+
   // Choose plate states for slot 0
   always_comb begin
     if (next_mode != RUN) main_next = 2'b00;
-    else if (mode == PRECHARGE || (next_run && range_q)) main_next = 2'b10;
+    else if (mode == PRECHARGE || (next_run && fast)) main_next = 2'b10;
     else if (next_run) main_next = {!ph_a, ph_a};
     else main_next = {ph_a, ph_b};
 
@@ -79,7 +84,7 @@ module controller #(
       LEAD:      aux_next = 2'b10;
       PRECHARGE: aux_next = 2'b01;
       default: begin
-        if (mode == PRECHARGE || (next_run && range_q)) aux_next = 2'b10;
+        if (mode == PRECHARGE || (next_run && fast)) aux_next = 2'b10;
         else if (next_run) aux_next = {!aph_a, aph_a};
         else aux_next = {aph_a, aph_b};
       end
@@ -94,18 +99,21 @@ module controller #(
       lead_count <= '0;
       range_q    <= 1'b0;
       split      <= 1'b0;
+      charging   <= 1'b0;
     end else if (!en_sync) begin
       beat       <= 2'd0;
       mode       <= IDLE;
       lead_count <= '0;
       split      <= 1'b0;
+      charging   <= 1'b0;
     end else begin
       beat <= (mode == IDLE) ? 2'd0 : beat + 2'd1;
       if (cycle_start) begin
         mode       <= next_mode;
         lead_count <= (mode == LEAD) ? lead_count + 1'b1 : '0;
         range_q    <= range_sel;
-        split      <= next_run && range_q;
+        split      <= next_run && fast;
+        charging   <= (mode == PRECHARGE) || (charging && !(mode == RUN && dec_q));
       end
     end
   end

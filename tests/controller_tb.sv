@@ -97,6 +97,8 @@ module controller_lane #(
   int slot_index = 0;
   int cycle_type = C_LEAD;
   int cycle_range = 0;
+  bit charging = 0;
+  bit cycle_fast = 0;
   int main_first = NONE, main_second = NONE;
   int aux_first = NONE, aux_second = NONE;
   bit main_precharge = 0;
@@ -117,6 +119,10 @@ module controller_lane #(
       cycle_type = (dec_at[edge_now-1] === 1'b1) ? C_SKIP : C_RUN;
     end
     cycle_range = (number >= 1) ? range_at[edge_now-8] : range_at[edge_now];
+    // Range 0 pumps at full rate from the first run cycle until the first skip
+    if (cycle_type == C_FIRST) charging = 1;
+    else if (cycle_type != C_RUN) charging = 0;
+    cycle_fast = cycle_range || charging;
 
     case (cycle_type)
       C_LEAD: begin
@@ -129,11 +135,11 @@ module controller_lane #(
       end
       C_FIRST: begin
         main_first = STATE_A;
-        main_second = cycle_range ? STATE_B : STATE_A;
+        main_second = cycle_fast ? STATE_B : STATE_A;
       end
       C_RUN: begin
-        main_first = cycle_range ? STATE_A : toggled(previous);
-        main_second = cycle_range ? STATE_B : main_first;
+        main_first = cycle_fast ? STATE_A : toggled(previous);
+        main_second = cycle_fast ? STATE_B : main_first;
       end
       default: begin
         main_first = previous;
@@ -275,12 +281,12 @@ module controller_lane #(
     observed = ph_a ? STATE_A : (ph_b ? STATE_B : NONE);
     if (running && cycle_index >= LEAD_CYCLES + 2 && cycle_type == C_SKIP && (slot_index == 0 || slot_index == 4))
       check(observed == previous_plate, "plates moved in a skipped cycle");
-    if (running && slot_index == 0 && (cycle_type == C_RUN || cycle_type == C_FIRST) && cycle_range == 0) begin
+    if (running && slot_index == 0 && (cycle_type == C_RUN || cycle_type == C_FIRST) && !cycle_fast) begin
       if (last_range0_run != NONE)
         check(observed != last_range0_run, "range 0 run cycle did not alternate the plate state");
       last_range0_run = observed;
     end
-    if (!running || cycle_range == 1) last_range0_run = NONE;
+    if (!running || cycle_fast) last_range0_run = NONE;
     if (running && slot_index == 7) previous_plate = observed;
   end
 

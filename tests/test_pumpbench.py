@@ -142,6 +142,24 @@ class StressLinesTest(unittest.TestCase):
         self.assertAlmostEqual(float(figures["well_fwd_max_v"]), 0.1, places=6)
         self.assertAlmostEqual(float(figures["n1_min_v"]), 0.7, places=6)
 
+    def test_without_stage_nodes(self):
+        print("stress lines without the stage-1 minimum")
+        with tempfile.TemporaryDirectory() as folder:
+            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)"]
+            raw = self.write(folder, names)
+            lines = pumpbench.stress_lines(raw, parse_listing(self.LISTING), stage_nodes=False)
+        self.assertFalse(any(line.startswith("n1_min_v") for line in lines))
+
+    def test_lowest_stage1(self):
+        print("lowest stage-1 node in a window")
+        with tempfile.TemporaryDirectory() as folder:
+            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)",
+                     "v(xbp.xcore.n1a)", "v(xbp.xcore.n1b)"]
+            raw = self.write(folder, names)
+            self.assertEqual(pumpbench.lowest_stage1(raw, 0.2e-6, 0.8e-6), (0.7, "xbp.xcore.n1b"))
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.lowest_stage1(raw, 2e-6, 3e-6)
+
     def test_missing_stage_node(self):
         with tempfile.TemporaryDirectory() as folder:
             names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)", "v(xbp.xcore.n1a)"]

@@ -67,12 +67,13 @@ def decision_threshold(t, out, clock, decision, vdd, t0, t1, delay=5e-9):
     return highest_low, lowest_high, (highest_low + lowest_high) / 2
 
 
-def stress_lines(raw, devices, t0=None, t1=None):
-    """Stress, forward bias and lowest stage-1 node, as printed figures."""
-    results = device_stress(raw, devices, t0, t1, STAGE1_NODES)
+def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
+    """Stress, forward bias and, unless told not to, the lowest stage-1 node, as printed figures."""
+    results = device_stress(raw, devices, t0, t1, STAGE1_NODES if stage_nodes else ())
     names = (("lv_max_v", "lv_max_v"), ("hv_max_v", "hv_max_v"),
-             ("well_fwd_max_v", "well_fwd_max_v"), ("body_fwd_max_v", "body_fwd_max_v"),
-             ("node_min_v", "n1_min_v"))
+             ("well_fwd_max_v", "well_fwd_max_v"), ("body_fwd_max_v", "body_fwd_max_v"))
+    if stage_nodes:
+        names += (("node_min_v", "n1_min_v"),)
     lines = []
     for key, printed in names:
         if key not in results:
@@ -82,6 +83,16 @@ def stress_lines(raw, devices, t0=None, t1=None):
         where = f"node {peak.detail}" if peak.device is None else f"{peak.device.label} {peak.detail}"
         lines.append(f"# {printed} at {where}, t = {peak.time * 1e6:.4f} us")
     return lines
+
+
+def lowest_stage1(raw, t0, t1):
+    """Lowest stage-1 node in [t0, t1], with its name."""
+    t = raw.time
+    inside = (t >= t0) & (t <= t1)
+    if not inside.any():
+        raise BenchError(f"no sample in [{t0:g}, {t1:g}] s")
+    lows = [(float(raw.vector(node)[inside].min()), node) for node in STAGE1_NODES]
+    return min(lows)
 
 
 def run_folder():

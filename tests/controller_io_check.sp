@@ -1,4 +1,4 @@
-Pump controller co-simulation demo
+Controller co-simulation block check
 
 * models and blocks
 .lib cornerMOSlv.lib mos_tt
@@ -118,7 +118,7 @@ echo "ph_a_rise_ps           $&ph_a_rise_ps   20 to 300"
 echo "clock_to_ph_a_ps       $&clock_to_ph_a_ps"
 echo "disabled_max_v         $&quiet   below 0.06"
 rusage time trantime traniter tranpoints
-echo "demo_failures = $&failed"
+echo "check_failures = $&failed"
 if failed > 0
   quit 1
 end
