@@ -11,7 +11,7 @@ Boost pump open-loop output at 10 uA
 * regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
-* VOUT starts above its final value by the droop of the 1 us auxiliary lead
+* VOUT starts a little above its final value, which it reaches in about 1 us
 .param t_en=0.1u
 .param t_stop=3.2u
 

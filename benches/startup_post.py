@@ -37,13 +37,24 @@ def main():
     # settled error and settling of each start
     decision = raw.vector(pumpbench.DECISION)
     for number, (start, end) in enumerate(zip(starts, ends), 1):
-        figures = pumpbench.regulation(t, out, decision, vdd, target, end - SETTLED_WINDOW, end)
+        try:
+            figures = pumpbench.regulation(t, out, decision, vdd, target, end - SETTLED_WINDOW, end)
+            where = f"over {figures['cycles']} limit cycles"
+        except waveform.WaveformError:
+            # Take the plain window where the loop has not begun to skip, so an output
+            # still rising shows as a large error instead of no figure.
+            mean, ripple = waveform.mean_and_ripple(t, out, end - SETTLED_WINDOW, end)
+            figures = {"mean_v": mean, "error_pct": abs(mean - target) / target * 100, "ripple_mv": ripple * 1e3}
+            where = "over the window, no limit cycle yet"
         lines.append(_figure("error_pct", figures["error_pct"]))
         lines.append(_figure("ripple_mv", figures["ripple_mv"]))
-        lines.append(f"# start {number}: mean {figures['mean_v']:.4f} V over {figures['cycles']} limit cycles")
+        lines.append(f"# start {number}: mean {figures['mean_v']:.4f} V {where}")
         inside = t <= end
-        settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)
-        lines.append(_figure("settle_us", settle * 1e6))
+        try:
+            settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)
+            lines.append(_figure("settle_us", settle * 1e6))
+        except waveform.WaveformError as error:
+            lines.append(f"# start {number}: not settled, {error}")
 
     # lowest stage-1 node while regulating, stress over the whole run
     lowest, node = min(pumpbench.lowest_stage1(raw, end - SETTLED_WINDOW, end) for end in ends)

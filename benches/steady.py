@@ -11,8 +11,8 @@ from tools import pumpbench, trim_search, waveform  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
-T_WINDOW = 1.0e-6
-T_STOP = 3.4e-6
+T_WINDOW = 0.9e-6
+T_STOP = 3.8e-6
 LEAD_DROOP = 0.1
 
 DECK = """Boost pump steady state, trim code {code}

@@ -2,18 +2,22 @@
 
 .subckt pd_inv a y vdd vss wp=1u wn=0.5u
 xp y a vdd vdd sg13_lv_pmos w=wp l=0.13u
+* twice the nmos width for balanced edges
 xn y a vss vss sg13_lv_nmos w=wn l=0.13u
 .ends pd_inv
 
 .subckt pd_nand a b y vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+* drives one buffer input of at most 6 fF
 xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xna y a m vss sg13_lv_nmos w=1u l=0.13u
+* stacked pair at twice the inverter width
 xnb m b vss vss sg13_lv_nmos w=1u l=0.13u
 .ends pd_nand
 
 .subckt pd_nor a b y vdd vss
 xpa m a vdd vdd sg13_lv_pmos w=2u l=0.13u
+* stacked pair at four times the nmos width
 xpb y b m vdd sg13_lv_pmos w=2u l=0.13u
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -23,6 +27,7 @@ xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * the plate buffers over process and temperature.
 .subckt pd_delay a y vdd vss c=8f
 xp1 m a vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+* long and narrow, about 0.3 ns per stage at tt with 8 fF
 xn1 m a vss vss sg13_lv_nmos w=0.3u l=0.5u
 cm m vss {c}
 xp2 y m vdd vdd sg13_lv_pmos w=0.5u l=0.5u
@@ -34,9 +39,10 @@ cy y vss {c}
 * so every plate of both pumps sees the same delay and edge.
 .subckt pd_plate a y vdd vss k=1
 xs1 a b vdd vss pd_inv wp={max(2u*k,0.3u)} wn={max(1u*k,0.15u)}
+* taper of four from the gate output
 xs2 b yn vdd vss pd_inv wp={max(8u*k,0.3u)} wn={max(4u*k,0.15u)}
 xs3 yn y vdd vss pd_inv wp={32u*k} wn={16u*k}
-* final stage gives a 1 ns plate edge at tt into C1
+* about 0.3 ns plate edge at tt into C1, under 1 ns with the transfer current
 .ends pd_plate
 
 .subckt phase_driver pha phb pra prb pl1a pl1b pl2a pl2b prga prgb vdd vss k=1
@@ -71,6 +77,7 @@ xp2a g2a pl2a vdd vss pd_plate k={k/2}
 * precharge gate buffers
 xra1 pra ran vdd vss pd_inv
 xra2 ran prga vdd vss pd_inv wp=2u wn=1u
+* drives the pull-down and bootstrap gates of one branch, about 15 fF
 xrb1 prb rbn vdd vss pd_inv
 xrb2 rbn prgb vdd vss pd_inv wp=2u wn=1u
 

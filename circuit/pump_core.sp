@@ -8,7 +8,7 @@
 xc1 n1 pl1 cap_cmim w=51.6u l=51.6u
 * C1 4.0 pF, twice C2 so stage 1 sags half as far
 xc2 n2 pl2 cap_cmim w=36.5u l=36.5u
-* C2 2.0 pF sets the packet, about 50 mV at tt
+* C2 2.0 pF sets the packet, 45 mV of ripple at tt in the 2.6 V range
 
 * estimated plate parasitics, the MIM model has none
 cb1 pl1 vss 60f
@@ -22,18 +22,18 @@ ct2 n2 vss 30f
 
 * bootstrapped precharge of n1 to vdd
 xmpc n1 g vdd w1 sg13_hv_pmos w=40u l=0.4u ng=8
-* refills C1 within the 12.5 ns window at ss_cold, well at vdd level then
+* sized to refill C1 in the 12.5 ns window, its well at vdd level then
 xmb n1 prg g w1 sg13_hv_pmos w=2u l=0.4u
 * ties g to n1 outside the precharge window, so g follows n1 up and down. A
 * gate at vdd leaves only 0.25 V of drive, and g then strands above its well
 xmnd g prg vss vss sg13_hv_nmos w=4u l=0.45u
-* pulls g from 2 vdd to 0 within 4 ns at ss_cold
+* sized to pull g from 2 vdd to 0 in a few ns
 cg g vss 10f
 * estimated wiring of g
 
 * stage-2 input switch and its control inverter
 xmi n2 c n1 w2 sg13_hv_pmos w=20u l=0.4u ng=4
-* about 1.5 kOhm on C1 in series with C2, tau near 2 ns at ss_cold
+* sized for about 1.5 kOhm, 2 ns on C1 in series with C2
 xmcp c n1 n2 w2 sg13_hv_pmos w=2u l=0.4u
 * lifts c to n2 while n2 is boosted
 xmcn c n1 n1x n1x sg13_hv_nmos w=2u l=0.45u
