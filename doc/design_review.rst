@@ -60,9 +60,9 @@ that is not built yet points at its open item in ``signoff/pending``.
      - logic (controller bench and reset test)
    * - CI time: at a fixed 20 ps step the whole circuit would cost 17,000 to 19,000 CPU seconds.
      - high
-     - Edges by breakpoints and a 0.2 ns step cap. The whole circuit still costs about 85 CPU seconds
-       per simulated microsecond, over five times the plan's estimate, so the start-up runs are the
-       longest; their time is printed by CI.
+     - Edges by breakpoints and a 0.1 ns step cap. The whole circuit still costs about 120 CPU seconds
+       per simulated microsecond, eight times the plan's estimate, and each start-up run takes 18 to
+       23 minutes, past the 10-minute aim (open item longest_run_time).
      - the CI run time
    * - With VWELL at about 3.5 V as the well of the precharge PMOS, its gate in the precharge window was
        3.5 V below its well at ff_hot, and at ss_cold the reverse body bias left it almost no current.
@@ -86,12 +86,14 @@ that is not built yet points at its open item in ``signoff/pending``.
    * - The lv drivers and the comparator run from a supply that may reach 1.32 V, the lv limit, so any
        overshoot on a switching node breaks it.
      - high
-     - Not fixed. The drivers stay lv, because hv drivers would add about 80 uW of switching power
-       against a 130 uW budget. The lv stress figures at ff_hot show the case.
-     - startup and steady lv stress at ff_hot
+     - Not fixed. The case holds: at ff_hot the phase driver's delay cells reach 1.445 V. The drivers
+       stay lv for now, because hv drivers were estimated to add about 80 uW of switching power
+       against a 130 uW budget.
+     - startup and steady lv stress at ff_hot (open)
    * - Start-up forward-biases the wells before VWELL and the auxiliary nodes are up, and nothing fails.
      - medium
      - Partly. The auxiliary switches have their wells on their own higher node, and the start-up bench
-       prints the worst well forward bias. VWELL is not held at VDD while disabled, and no gate on the
-       forward bias exists yet.
+       prints the worst well forward bias: 1.43 V at tt, at the auxiliary output switch in the first
+       auxiliary cycles. VWELL is not held at VDD while disabled, and no gate on the forward bias
+       exists yet.
      - startup well_fwd_max_v; open item startup_well_bias
