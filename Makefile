@@ -21,12 +21,16 @@ $(VVP): $(RTL)
 # own tests: measurement code and controller benches
 test: test-python test-logic test-cosim
 
-test-python:
+test-python: build/tests/cases/raw_kit_bin.raw
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
 test-logic: build/tests/controller_tb.vvp build/tests/controller_reset_tb.vvp
 	vvp -n build/tests/controller_tb.vvp
 	vvp -n build/tests/controller_reset_tb.vvp
+
+# kit raw and listing files for the measurement tests
+build/tests/cases/raw_kit_bin.raw: tests/cases/raw_kit_deck.cir tests/cases/raw_kit_generate.sh
+	sh tests/cases/raw_kit_generate.sh build/tests/cases
 
 test-cosim: rtl
 	bash tests/run_controller_io_check.sh

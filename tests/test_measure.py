@@ -17,6 +17,7 @@ from tools.rawfile import read_raw, write_raw  # noqa: E402
 from tools.stress import device_stress, read_listing  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+KIT_CASES = ROOT / "build" / "tests" / "cases"  # written by tests/cases/raw_kit_generate.sh
 US = 1e-6
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 EDGE = 1e-12
@@ -97,7 +98,7 @@ class CommandCase(unittest.TestCase):
 
 class Stress(CommandCase):
     def test_kit_case(self):
-        raw, listing = CASES / "raw_kit_bin.raw", CASES / "listing_kit.txt"
+        raw, listing = KIT_CASES / "raw_kit_bin.raw", KIT_CASES / "listing_kit.txt"
         run, figures = measure("stress", "--raw", raw, "--listing", listing, "--min-nodes", "y,x1.x2.out")
         self.assertEqual(run.returncode, 0, run.stderr)
         note(run.stdout.strip().replace("\n", "\n     "))
@@ -113,14 +114,14 @@ class Stress(CommandCase):
         self.assertIn("t = 8e-09 s", run.stdout)
 
     def test_window_and_no_min_nodes(self):
-        run, figures = measure("stress", "--raw", CASES / "raw_kit_ascii.raw",
-                               "--listing", CASES / "listing_kit.txt", "--t0", "2e-9", "--t1", "7.5e-9")
+        run, figures = measure("stress", "--raw", KIT_CASES / "raw_kit_ascii.raw",
+                               "--listing", KIT_CASES / "listing_kit.txt", "--t0", "2e-9", "--t1", "7.5e-9")
         self.assertEqual(run.returncode, 0, run.stderr)
         self.assertNotIn("n1_min_v", figures)
         self.assertAlmostEqual(figures["well_fwd_max_v"], 0.1, places=5)
 
     def test_failures(self):
-        raw, listing = CASES / "raw_kit_bin.raw", CASES / "listing_kit.txt"
+        raw, listing = KIT_CASES / "raw_kit_bin.raw", KIT_CASES / "listing_kit.txt"
         self.assertFails("stress", "--raw", raw, "--listing", CASES / "listing_pair.txt")
         self.assertFails("stress", "--raw", raw, "--listing", CASES / "listing_three_nodes.txt")
         self.assertFails("stress", "--raw", raw, "--listing", CASES / "listing_no_mos.txt")
@@ -130,7 +131,7 @@ class Stress(CommandCase):
 
         cut = self.path("cut.raw")
         with open(cut, "wb") as handle:
-            handle.write((CASES / "raw_kit_bin.raw").read_bytes()[:-500])
+            handle.write((KIT_CASES / "raw_kit_bin.raw").read_bytes()[:-500])
         self.assertFails("stress", "--raw", cut, "--listing", listing)
 
 

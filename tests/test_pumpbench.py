@@ -119,6 +119,9 @@ class StressLinesTest(unittest.TestCase):
         "    11 : n.xb.nsg13_hv_pmos b_d b_g b_s b_b xb:sg13g2_hv_pmos_psp w= 1e-06 l= 4e-07",
     ])
 
+    NAMES = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)",
+             "v(xbp.xcore.n1a)", "v(xbp.xcore.n1b)"]
+
     def write(self, folder, names):
         t = np.linspace(0, 1e-6, 101)
         columns = {"time": t, "v(a_d)": 1.0 + 0.2 * (t > 0.5e-6), "v(a_g)": np.full_like(t, 1.2),
@@ -132,8 +135,7 @@ class StressLinesTest(unittest.TestCase):
     def test_figures(self):
         print("stress lines of a two-device circuit")
         with tempfile.TemporaryDirectory() as folder:
-            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)",
-                     "v(xbp.xcore.n1a)", "v(xbp.xcore.n1b)"]
+            names = self.NAMES
             raw = self.write(folder, names)
             lines = pumpbench.stress_lines(raw, parse_listing(self.LISTING))
         figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
@@ -145,7 +147,7 @@ class StressLinesTest(unittest.TestCase):
     def test_without_stage_nodes(self):
         print("stress lines without the stage-1 minimum")
         with tempfile.TemporaryDirectory() as folder:
-            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)"]
+            names = self.NAMES[:-2]
             raw = self.write(folder, names)
             lines = pumpbench.stress_lines(raw, parse_listing(self.LISTING), stage_nodes=False)
         self.assertFalse(any(line.startswith("n1_min_v") for line in lines))
@@ -153,8 +155,7 @@ class StressLinesTest(unittest.TestCase):
     def test_lowest_stage1(self):
         print("lowest stage-1 node in a window")
         with tempfile.TemporaryDirectory() as folder:
-            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)",
-                     "v(xbp.xcore.n1a)", "v(xbp.xcore.n1b)"]
+            names = self.NAMES
             raw = self.write(folder, names)
             self.assertEqual(pumpbench.lowest_stage1(raw, 0.2e-6, 0.8e-6), (0.7, "xbp.xcore.n1b"))
             with self.assertRaises(pumpbench.BenchError):
@@ -162,7 +163,7 @@ class StressLinesTest(unittest.TestCase):
 
     def test_missing_stage_node(self):
         with tempfile.TemporaryDirectory() as folder:
-            names = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)", "v(xbp.xcore.n1a)"]
+            names = self.NAMES[:-1]
             raw = self.write(folder, names)
             with self.assertRaises(StressError):
                 pumpbench.stress_lines(raw, parse_listing(self.LISTING))

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 from tools.rawfile import RawFileError, read_raw, write_raw  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-KIT_BINARY = CASES / "raw_kit_bin.raw"
-KIT_ASCII = CASES / "raw_kit_ascii.raw"
+KIT_CASES = ROOT / "build" / "tests" / "cases"  # written by tests/cases/raw_kit_generate.sh
+KIT_BINARY = KIT_CASES / "raw_kit_bin.raw"
+KIT_ASCII = KIT_CASES / "raw_kit_ascii.raw"
 
 
 def note(message):

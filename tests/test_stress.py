@@ -16,6 +16,7 @@ from tools.stress import (ListingError, StressError, device_stress, parse_listin
                           read_listing)
 
 CASES = ROOT / "tests" / "cases"
+KIT_CASES = ROOT / "build" / "tests" / "cases"  # written by tests/cases/raw_kit_generate.sh
 US = 1e-6
 
 BASELINE = {"n": {"d": 0.2, "g": 0.3, "s": 0.1, "b": 0.0},
@@ -103,7 +104,7 @@ def brute_force(raw, devices, min_nodes=()):
 
 class Listing(unittest.TestCase):
     def test_kit_listing(self):
-        devices = read_listing(CASES / "listing_kit.txt")
+        devices = read_listing(KIT_CASES / "listing_kit.txt")
         note(f"kit listing: {[device.label for device in devices]}")
         found = {device.label: (device.flavour, device.polarity, device.nodes) for device in devices}
         self.assertEqual(found, {
@@ -144,8 +145,8 @@ class Listing(unittest.TestCase):
 class KitStress(unittest.TestCase):
     @classmethod
     def setUpClass(cls):
-        cls.raw = read_raw(CASES / "raw_kit_bin.raw")
-        cls.devices = read_listing(CASES / "listing_kit.txt")
+        cls.raw = read_raw(KIT_CASES / "raw_kit_bin.raw")
+        cls.devices = read_listing(KIT_CASES / "listing_kit.txt")
 
     def test_known_values(self):
         results = device_stress(self.raw, self.devices, min_nodes=["y", "x1.x2.out"])

@@ -1,8 +1,10 @@
 #!/bin/sh
-# Regenerate the kit raw and listing cases
+# Generate the kit raw and listing cases
 set -eu
 
 here=$(cd "$(dirname "$0")" && pwd)
+out=${1:?usage: raw_kit_generate.sh OUTPUT_FOLDER}
+mkdir -p "$out"
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
@@ -15,6 +17,6 @@ echo "running ngspice on raw_kit_deck.cir in $work"
 
 # keep the three outputs
 for name in raw_kit_bin.raw raw_kit_ascii.raw listing_kit.txt; do
-    cp "$work/$name" "$here/$name"
-    echo "wrote tests/cases/$name"
+    cp "$work/$name" "$out/$name"
+    echo "wrote $out/$name"
 done
