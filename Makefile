@@ -1,13 +1,15 @@
 # Boost pump build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+PDK_ROOT ?= /opt/pdk
 CORNER ?= tt
 CONFIG := signoff/boostpump.toml
 
 VVP := build/rtl/controller.vvp
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 
-.PHONY: all rtl test test-python test-logic test-cosim startup steady openloop trim logic ci clean
+.PHONY: all rtl test test-python test-logic test-cosim layout rules crossings startup steady openloop trim logic ci clean
 
 all: rtl
 
@@ -38,6 +40,22 @@ test-cosim: rtl
 build/tests/%.vvp: tests/%.sv rtl/controller.sv
 	mkdir -p build/tests
 	iverilog -g2012 -Wall -o $@ rtl/controller.sv $<
+
+# drawn pump core and the own LU.b and wide-line spacing measurements
+layout: build/gds/pump_core.gds
+
+build/gds/pump_core.gds: layout/pump_core.py circuit/pump_core.sp
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump_core.py -rd out=$@
+
+rules: layout
+	$(PYTHON_EXE) tools/layout_rules.py build/gds/pump_core.gds --cell pump_core
+
+# each block's shortest bench at the crossings of the corners, outside CI
+CROSSINGS := ss_hot,ff_cold_low,ss_res_bcs_cap_wcs,ff_res_wcs_cap_bcs
+
+crossings: rtl
+	signoff sim signoff/crossings.toml core openloop trim --corner $(CROSSINGS)
 
 # one bench at one corner while designing
 startup steady openloop trim logic: rtl

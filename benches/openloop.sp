@@ -2,18 +2,19 @@ Boost pump open-loop output at 10 uA
 
 * top level and controller
 .include $ROOT/circuit/boostpump.sp
+.include $ROOT/circuit/pump_core_loads.sp
 .include $ROOT/circuit/controller_io.sp
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
 
-* Loosen the charge tolerance and tighten the others, which saves a quarter of the
-* CPU time. The steady bench prints the comparator threshold under these settings
-* against the trim search. The step is capped at 0.1 ns, because a latch that
-* regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
+* Loosen the charge tolerance and tighten the others, and cap the step at 0.3 ns.
+* The co-simulation bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit, so xtrtol sets it back to 7 below.
+* The CI cost note in doc compares these settings with reltol 1e-4 and a 0.05 ns cap.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * VOUT starts a little above its final value, which it reaches in about 1 us
 .param t_en=0.1u
-.param t_stop=3.2u
+.param t_stop=1.6u
 
 * supplies through the package and wiring resistance; the logic follows VDD here
 vsup vdd_source 0 {vdd}
@@ -45,19 +46,20 @@ cload vout 0 50p
 bload vout 0 i={10u}*tanh(v(vout)/0.05)
 
 * preset pump state, solved into an operating point
-.ic v(vout)=3.1 v(xbp.vwell)=3.2 v(xbp.xcore.n1a)={vdd} v(xbp.xcore.n1b)={vdd}
-+ v(xbp.xcore.n2a)={2*vdd} v(xbp.xcore.n2b)={2*vdd} v(xbp.xcore.an1a)={vdd} v(xbp.xcore.an1b)={vdd}
-+ v(xbp.xcore.an2a)={2*vdd} v(xbp.xcore.an2b)={2*vdd}
+.ic v(vout)=3.1 v(xbp.vwell)=3.2 v(xbp.n1a)={vdd} v(xbp.n1b)={vdd}
++ v(xbp.n2a)={2*vdd} v(xbp.n2b)={2*vdd} v(xbp.an1a)={vdd} v(xbp.an1b)={vdd}
++ v(xbp.an2a)={2*vdd} v(xbp.an2b)={2*vdd}
 
-.tran 0.1n {t_stop} 0 0.1n
+.tran 0.1n {t_stop} 0 0.3n
 
 .control
+set xtrtol=7
 save nointernals
 run
 rusage totalcputime
-meas tran vout_v avg v(vout) from=2.2u to=3.2u
-meas tran vout_ripple_v pp v(vout) from=2.2u to=3.2u
-meas tran vout_early_v avg v(vout) from=1.2u to=2.2u
-meas tran vwell_v avg v(xbp.vwell) from=2.2u to=3.2u
+meas tran vout_v avg v(vout) from=1.2u to=1.6u
+meas tran vout_ripple_v pp v(vout) from=1.2u to=1.6u
+meas tran vout_early_v avg v(vout) from=0.8u to=1.2u
+meas tran vwell_v avg v(xbp.vwell) from=1.2u to=1.6u
 .endc
 .end

@@ -2,20 +2,22 @@ Boost pump start-up from 0 V, disable and restart
 
 * top level and controller
 .include $ROOT/circuit/boostpump.sp
+.include $ROOT/circuit/pump_core_loads.sp
 .include $ROOT/circuit/controller_io.sp
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
 
-* Loosen the charge tolerance and tighten the others, which saves a quarter of the
-* CPU time. The steady bench prints the comparator threshold under these settings
-* against the trim search. The step is capped at 0.1 ns, because a latch that
-* regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
+* Loosen the charge tolerance and tighten the others, and cap the step at 0.3 ns.
+* The co-simulation bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit, so xtrtol sets it back to 7 below.
+* The CI cost note in doc compares these settings with reltol 1e-4 and a 0.05 ns cap.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
-* schedule: start, settle, off until VOUT is below 0.5 V, restart, settle
+* schedule: start, settle for 3.5 us and hold 0.5 us, off until VOUT is below
+* 0.5 V, then restart only through the re-enable
 .param t_en1=0.35u
-.param t_off={t_en1 + 5.0u}
+.param t_off={t_en1 + 4.0u}
 .param t_en2={t_off + 0.5u}
-.param t_stop={t_en2 + 4.6u}
+.param t_stop={t_en2 + 0.6u}
 
 * supplies through the package and wiring resistance
 vsup vdd_source 0 pwl(0 0 0.2u {vdd})
@@ -50,9 +52,10 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 sdis vout 0 0 en_source discharge
 .model discharge sw vt={-0.5*vddd} vh=0.05 ron=5k roff=1e12
 
-.tran 0.1n {t_stop} 0 0.1n uic
+.tran 0.1n {t_stop} 0 0.3n uic
 
 .control
+set xtrtol=7
 save nointernals
 run
 rusage totalcputime

@@ -8,9 +8,10 @@ sys.path.insert(0, os.getcwd())
 from tools import pumpbench, waveform  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
-SETTLED_WINDOW = 1.0e-6
+SETTLED_WINDOW = 0.5e-6
 RESTART_LIMIT = 0.5
 BAND_PCT = 3
+RAMP_END = 0.2e-6
 
 
 def main():
@@ -25,41 +26,44 @@ def main():
     rises, falls = pumpbench.enable_edges(t, raw.vector("en"), vddd)
     if len(rises) != 2 or len(falls) != 1:
         raise pumpbench.BenchError(f"enable rose {len(rises)} and fell {len(falls)} times, expected 2 and 1")
-    starts = (rises[0], rises[1])
-    ends = (falls[0], t[-1])
+    start, end = rises[0], falls[0]
+
+    # settled error over the last half microsecond before the disable
+    decision = raw.vector(pumpbench.DECISION)
+    try:
+        figures = pumpbench.regulation(t, out, decision, vdd, target, end - SETTLED_WINDOW, end)
+        where = f"over {figures['cycles']} limit cycles"
+    except waveform.WaveformError:
+        # Take the plain window where the loop has not begun to skip, so an output
+        # still rising shows as a large error instead of no figure.
+        mean, ripple = waveform.mean_and_ripple(t, out, end - SETTLED_WINDOW, end)
+        figures = {"mean_v": mean, "error_pct": abs(mean - target) / target * 100, "ripple_mv": ripple * 1e3}
+        where = "over the window, no limit cycle yet"
+    lines = [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
+             f"# mean {figures['mean_v']:.4f} V {where}, {(end - SETTLED_WINDOW - start) * 1e6:.2f} "
+             f"to {(end - start) * 1e6:.2f} us after enable"]
+    inside = t <= end
+    try:
+        settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)
+        lines.append(_figure("settle_us", settle * 1e6))
+    except waveform.WaveformError as error:
+        lines.append(f"# not settled into {BAND_PCT} % before the disable, {error}")
 
     # the restart must begin below 0.5 V
     restart = float(waveform.mean_and_ripple(t, out, rises[1] - 1e-9, rises[1])[0])
-    lines = [_figure("restart_vout_v", restart)]
+    lines.append(_figure("restart_vout_v", restart))
     if restart >= RESTART_LIMIT:
         raise pumpbench.BenchError(f"VOUT is {restart:.3f} V at the restart, not below {RESTART_LIMIT} V")
 
-    # settled error and settling of each start
-    decision = raw.vector(pumpbench.DECISION)
-    for number, (start, end) in enumerate(zip(starts, ends), 1):
-        try:
-            figures = pumpbench.regulation(t, out, decision, vdd, target, end - SETTLED_WINDOW, end)
-            where = f"over {figures['cycles']} limit cycles"
-        except waveform.WaveformError:
-            # Take the plain window where the loop has not begun to skip, so an output
-            # still rising shows as a large error instead of no figure.
-            mean, ripple = waveform.mean_and_ripple(t, out, end - SETTLED_WINDOW, end)
-            figures = {"mean_v": mean, "error_pct": abs(mean - target) / target * 100, "ripple_mv": ripple * 1e3}
-            where = "over the window, no limit cycle yet"
-        lines.append(_figure("error_pct", figures["error_pct"]))
-        lines.append(_figure("ripple_mv", figures["ripple_mv"]))
-        lines.append(f"# start {number}: mean {figures['mean_v']:.4f} V {where}")
-        inside = t <= end
-        try:
-            settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)
-            lines.append(_figure("settle_us", settle * 1e6))
-        except waveform.WaveformError as error:
-            lines.append(f"# start {number}: not settled, {error}")
-
     # lowest stage-1 node while regulating, stress over the whole run
-    lowest, node = min(pumpbench.lowest_stage1(raw, end - SETTLED_WINDOW, end) for end in ends)
+    lowest, node = pumpbench.lowest_stage1(raw, end - SETTLED_WINDOW, end)
     lines += [_figure("n1_min_v", lowest), f"# n1_min_v at node {node}"]
     lines += pumpbench.stress_lines(raw, devices, stage_nodes=False)
+
+    # well forward bias once the supply is up
+    # Below a threshold of supply no channel conducts, so the wells follow the
+    # supply ramp only through their own junctions.
+    lines += pumpbench.forward_lines(raw, devices, RAMP_END, t[-1], "well_fwd_v")
     print("\n".join(lines))
 
 

@@ -1,31 +1,33 @@
 """Steady-state bench: trim the die, then run the whole circuit from preset nodes"""
 
 import os
+import resource
 import subprocess
 import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from tools import pumpbench, trim_search, waveform  # noqa: E402
+from tools import backflow, pumpbench, trim_search, waveform  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
-T_WINDOW = 0.9e-6
-T_STOP = 3.8e-6
+T_WINDOW = 0.8e-6
+T_STOP = 3.0e-6
 LEAD_DROOP = 0.1
 
 DECK = """Boost pump steady state, trim code {code}
 .include {header}
 .include {netlist}
 .include {root}/circuit/boostpump.sp
+.include {root}/circuit/pump_core_loads.sp
 .include {root}/circuit/controller_io.sp
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/controller.vvp"] delay=150p
 
-* Loosen the charge tolerance and tighten the others, which saves a quarter of the
-* CPU time. The steady bench prints the comparator threshold under these settings
-* against the trim search. The step is capped at 0.1 ns, because a latch that
-* regenerates inside a 0.2 ns step stopped the run with a collapsed time step.
+* Loosen the charge tolerance and tighten the others, and cap the step at 0.3 ns.
+* The co-simulation bridges make ngspice cut trtol from 7 to 1 for the whole
+* circuit, so xtrtol sets it back to 7 below.
+* The CI cost note in doc compares these settings with reltol 1e-4 and a 0.05 ns cap.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * supplies through the package and wiring resistance
@@ -56,13 +58,14 @@ bload vout 0 i={{10u}}*tanh(v(vout)/0.05)
 * preset state, solved into an operating point; VOUT starts above target by the
 * droop of the auxiliary lead
 .ic v(vout)={vout_preset} v(xbp.vwell)={vwell_preset}
-+ v(xbp.xcore.n1a)={vdd} v(xbp.xcore.n1b)={vdd} v(xbp.xcore.an1a)={vdd} v(xbp.xcore.an1b)={vdd}
-+ v(xbp.xcore.n2a)={n2_preset} v(xbp.xcore.n2b)={n2_preset}
-+ v(xbp.xcore.an2a)={n2_preset} v(xbp.xcore.an2b)={n2_preset}
++ v(xbp.n1a)={vdd} v(xbp.n1b)={vdd} v(xbp.an1a)={vdd} v(xbp.an1b)={vdd}
++ v(xbp.n2a)={n2_preset} v(xbp.n2b)={n2_preset}
++ v(xbp.an2a)={n2_preset} v(xbp.an2b)={n2_preset}
 
-.tran 0.1n {t_stop} 0 0.1n
+.tran 0.1n {t_stop} 0 0.3n
 
 .control
+set xtrtol=7
 save nointernals
 run
 rusage totalcputime
@@ -105,11 +108,39 @@ def simulate(folder, text):
         raise pumpbench.BenchError(f"ngspice exited with {status}, see {folder}/steady.log")
 
 
+def regulation_figures(raw, vdd, target):
+    """Mean, error, ripple, power and the threshold in the circuit, from one steady run."""
+    t = raw.time
+    end = t[-1]
+    if end < T_STOP * (1 - 1e-6):
+        raise pumpbench.BenchError(f"the run stopped at {end:.4g} s, before {T_STOP:g} s")
+    figures = pumpbench.regulation(t, raw.vector("vout"), raw.vector(pumpbench.DECISION), vdd,
+                                   target, T_WINDOW, end)
+    power = waveform.delivered_power(t, raw.vector("vdd"), raw.current("vsup"),
+                                     figures["start"], figures["end"])
+    if power <= 0:
+        raise pumpbench.BenchError(f"the VDD source delivers {power:.3g} W")
+    window = (figures["end"] - figures["start"]) * 1e6
+    lines = [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
+             _figure("mean_v", figures["mean_v"]), _figure("power_uw", power * 1e6),
+             _figure("limit_cycles", figures["cycles"]), _figure("window_us", window)]
+    if window < 2:
+        raise pumpbench.BenchError(f"whole limit cycles span only {window:.2f} us, not 2 us")
+
+    # threshold seen by the comparator in the circuit
+    low, high, threshold = pumpbench.decision_threshold(
+        t, raw.vector("vout"), raw.vector("xbp.cmp_clk"), raw.vector(pumpbench.DECISION), vdd,
+        figures["start"], figures["end"])
+    figures["threshold_v"] = threshold
+    lines += [_figure("threshold_v", threshold), _figure("threshold_band_mv", (low - high) * 1e3)]
+    return figures, lines
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = pumpbench.run_folder()
-    range_sel = int(os.environ["SIGNOFF_RANGE_SEL"])
+    range_sel = pumpbench.range_select(os.environ["SIGNOFF_RANGE_SEL"])
     target = pumpbench.range_volts(range_sel)
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
@@ -124,32 +155,25 @@ def main():
     # run the whole circuit with the code held
     simulate(folder, deck_text(header, netlist, range_sel, trim.code, vdd, vddd, vref))
     raw, devices = pumpbench.open_run(folder, "steady")
+    figures, regulation_lines = regulation_figures(raw, vdd, target)
+    lines += regulation_lines + [_figure("trim_threshold_v", trim.code_threshold_v)]
     t = raw.time
     end = t[-1]
-    if end < T_STOP * (1 - 1e-6):
-        raise pumpbench.BenchError(f"the run stopped at {end:.4g} s, before {T_STOP:g} s")
-    figures = pumpbench.regulation(t, raw.vector("vout"), raw.vector(pumpbench.DECISION), vdd,
-                                   target, T_WINDOW, end)
-    power = waveform.delivered_power(t, raw.vector("vdd"), raw.current("vsup"),
-                                               figures["start"], figures["end"])
-    if power <= 0:
-        raise pumpbench.BenchError(f"the VDD source delivers {power:.3g} W")
-    window = (figures["end"] - figures["start"]) * 1e6
-    lines += [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
-              _figure("mean_v", figures["mean_v"]), _figure("power_uw", power * 1e6),
-              _figure("limit_cycles", figures["cycles"]), _figure("window_us", window)]
-    if window < 2:
-        raise pumpbench.BenchError(f"whole limit cycles span only {window:.2f} us, not 2 us")
 
-    # threshold seen by the comparator in the circuit, against the trim's prediction
-    low, high, threshold = pumpbench.decision_threshold(
-        t, raw.vector("vout"), raw.vector("xbp.cmp_clk"), raw.vector(pumpbench.DECISION), vdd,
-        figures["start"], figures["end"])
-    lines += [_figure("threshold_v", threshold), _figure("threshold_band_mv", (low - high) * 1e3),
-              _figure("trim_threshold_v", trim.code_threshold_v)]
+    # reverse charge through each output switch while its own plate moves
+    worst, shares = backflow.worst_share(t, {
+        "xbp.xcore.xa.xmo": (raw.current("v.xbp.vma"), raw.vector("xbp.pl2a")),
+        "xbp.xcore.xb.xmo": (raw.current("v.xbp.vmb"), raw.vector("xbp.pl2b")),
+    }, vdd, figures["start"], figures["end"])
+    lines.append(_figure("edge_reverse_pct", shares[worst][0]))
+    for name, (share, reverse, packet) in shares.items():
+        lines.append(f"# {name}: {reverse * 1e15:.2f} fC back per cycle on its plate edges, "
+                     f"{share:.3f} % of a {packet * 1e12:.3f} pC packet")
 
     # stress from the main pump's start to the end
     lines += pumpbench.stress_lines(raw, devices, T_WINDOW, end)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lines.append(_figure("cpu_s", usage.ru_utime + usage.ru_stime))
     print("\n".join(lines))
 
 

@@ -27,7 +27,7 @@ def main():
         header = setting("SIGNOFF_HEADER")
         netlist = setting("SIGNOFF_NETLIST")
         workdir = setting("SIGNOFF_DIR")
-        range_sel = setting("SIGNOFF_RANGE_SEL", int)
+        range_sel = setting("SIGNOFF_RANGE_SEL", float)
         check_vdd = setting("SIGNOFF_VDD", float)
         check_temp = setting("SIGNOFF_TEMP", float)
         vref = setting("SIGNOFF_VREF", float)
@@ -35,6 +35,7 @@ def main():
         seed = setting("SIGNOFF_SEED", required=False)
         if range_sel not in (0, 1):
             raise trim_search.TrimError(f"SIGNOFF_RANGE_SEL is {range_sel}, not 0 or 1")
+        range_sel = int(range_sel)
         sample = f"sample {seed}" if seed else "no mismatch"
         print(f"trim bench: {corner}, range {range_sel}, {sample}, checks at {check_temp:g} C and {check_vdd:g} V", file=sys.stderr)
 
@@ -47,6 +48,7 @@ def main():
     print(f"trim bench: code {result.code:+d}, {result.cpu_s:.1f} s of ngspice CPU time", file=sys.stderr)
     for line in trim_search.result_lines(result):
         print(line)
+    print(f"cpu_s = {result.cpu_s:.2f}")
     return 0
 
 

@@ -152,17 +152,19 @@ module controller #(
 
   // Drive precharges on falling edges
   // A precharge reads its own plate, which cannot move again before slot 4 or slot 0.
+  // In reset and while disabled the auxiliary precharges stay on, so the wells of the
+  // main precharge switches sit at VDD instead of a threshold below it.
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       pr_a  <= 1'b0;
       pr_b  <= 1'b0;
-      apr_a <= 1'b0;
-      apr_b <= 1'b0;
+      apr_a <= 1'b1;
+      apr_b <= 1'b1;
     end else begin
       pr_b  <= en_sync && (mode == PRECHARGE || mode == RUN) && beat == 2'd0 && !ph_b;
       pr_a  <= en_sync && (mode == PRECHARGE || mode == RUN) && beat == 2'd2 && !ph_a;
-      apr_b <= en_sync && mode != IDLE && beat == 2'd0 && !aph_b;
-      apr_a <= en_sync && mode != IDLE && beat == 2'd2 && !aph_a;
+      apr_b <= (mode == IDLE && !en_sync) || (en_sync && mode != IDLE && beat == 2'd0 && !aph_b);
+      apr_a <= (mode == IDLE && !en_sync) || (en_sync && mode != IDLE && beat == 2'd2 && !aph_a);
     end
   end
 

@@ -185,7 +185,7 @@ module controller_lane #(
   always @(negedge rst_n) begin
     reset_floor = edge_index;
     running = 0;
-    expected = '0;
+    expected = 9'b000000110;
   end
 
   // Step the reference at every grid edge
@@ -201,7 +201,7 @@ module controller_lane #(
     if (!rst_n) begin
       reset_floor = edge_index;
       running = 0;
-      expected = '0;
+      expected = 9'b000000110;
     end else if (clk) begin
       enable_seen = (edge_index - 4 > reset_floor) && en_at[edge_index-4];
       if (!enable_seen) running = 0;
@@ -225,6 +225,8 @@ module controller_lane #(
         slot_index = (edge_index - start_edge) % 8;
       end
       plan = (running && enable_seen) ? planned_outputs(slot_index) : 9'b0;
+      // While disabled the auxiliary precharges are held on
+      if (!enable_seen && !running) plan[2:1] = 2'b11;
       expected = (expected & RISING_GROUP) | (plan & ~RISING_GROUP);
     end
   end
@@ -376,13 +378,17 @@ module controller_lane #(
     end
   end
 
-  // Check that a disabled controller stays quiet
+  // Check that a disabled controller stays quiet, with only the aux precharges held
   real en_low_since = 0.0;
+  real rst_high_since = 0.0;
   always @(negedge en) en_low_since = $realtime;
+  always @(posedge rst_n) rst_high_since = $realtime;
   always @(posedge clk) begin
     #3;
-    if (en === 1'b0 && $realtime - en_low_since > 3.0 * 2.0 * SLOT)
-      check(actual === 9'b0, $sformatf("outputs %b while en has been low", actual));
+    if (rst_n === 1'b0)
+      check(actual === 9'b000000110, $sformatf("outputs %b in reset", actual));
+    else if (en === 1'b0 && $realtime - en_low_since > 3.0 * 2.0 * SLOT && $realtime - rst_high_since > 2.0 * SLOT)
+      check(actual === 9'b000000110, $sformatf("outputs %b while en has been low", actual));
   end
 
 endmodule

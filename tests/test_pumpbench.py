@@ -43,9 +43,11 @@ class RangeTest(unittest.TestCase):
         print("range pin to volts")
         self.assertEqual(pumpbench.range_volts("0"), 2.0)
         self.assertEqual(pumpbench.range_volts("1"), 2.6)
+        self.assertEqual(pumpbench.range_volts("1.0"), 2.6)
+        self.assertEqual(pumpbench.range_select("0.0"), 0)
 
     def test_garbled(self):
-        for text in (None, "", "2", "one"):
+        for text in (None, "", "2", "one", "0.5", "nan"):
             with self.assertRaises(pumpbench.BenchError):
                 pumpbench.range_volts(text)
 
@@ -117,17 +119,19 @@ class StressLinesTest(unittest.TestCase):
         "     1 : two-device circuit",
         "    10 : n.xa.nsg13_lv_nmos a_d a_g 0 0 xa:sg13g2_lv_nmos_psp w= 1e-06 l= 1.3e-07",
         "    11 : n.xb.nsg13_hv_pmos b_d b_g b_s b_b xb:sg13g2_hv_pmos_psp w= 1e-06 l= 4e-07",
+        "    12 : n.xbp.xctl.xk.xn0.nsg13_lv_nmos k_d k_g 0 0 xk:sg13g2_lv_nmos_psp w= 1e-06 l= 1.3e-07",
     ])
 
-    NAMES = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)",
-             "v(xbp.xcore.n1a)", "v(xbp.xcore.n1b)"]
+    NAMES = ["time", "v(a_d)", "v(a_g)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)", "v(k_d)", "v(k_g)",
+             "v(xbp.n1a)", "v(xbp.n1b)"]
 
-    def write(self, folder, names):
+    def write(self, folder, names, kit_drain=1.35):
         t = np.linspace(0, 1e-6, 101)
         columns = {"time": t, "v(a_d)": 1.0 + 0.2 * (t > 0.5e-6), "v(a_g)": np.full_like(t, 1.2),
                    "v(b_d)": np.full_like(t, 2.0), "v(b_g)": np.full_like(t, 0.5),
-                   "v(b_s)": np.full_like(t, 3.0), "v(b_b)": np.full_like(t, 2.9),
-                   "v(xbp.xcore.n1a)": np.full_like(t, 0.9), "v(xbp.xcore.n1b)": np.full_like(t, 0.7)}
+                   "v(b_s)": np.full_like(t, 3.0), "v(b_b)": 2.9 - 0.5 * (t < 0.2e-6),
+                   "v(k_d)": np.full_like(t, kit_drain), "v(k_g)": np.full_like(t, 0.0),
+                   "v(xbp.n1a)": np.full_like(t, 0.9), "v(xbp.n1b)": np.full_like(t, 0.7)}
         path = os.path.join(folder, "run.raw")
         write_raw(path, names, ["time"] + ["voltage"] * (len(names) - 1), np.column_stack([columns[n] for n in names]))
         return pumpbench.read_raw(path)
@@ -139,10 +143,37 @@ class StressLinesTest(unittest.TestCase):
             raw = self.write(folder, names)
             lines = pumpbench.stress_lines(raw, parse_listing(self.LISTING))
         figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
-        self.assertAlmostEqual(float(figures["lv_max_v"]), 1.2, places=6)
+        self.assertAlmostEqual(float(figures["lv_max_v"]), 1.35, places=6)
+        self.assertAlmostEqual(float(figures["lv_own_max_v"]), 1.2, places=6)
         self.assertAlmostEqual(float(figures["hv_max_v"]), 2.5, places=6)
-        self.assertAlmostEqual(float(figures["well_fwd_max_v"]), 0.1, places=6)
+        self.assertAlmostEqual(float(figures["well_fwd_max_v"]), 0.6, places=6)
         self.assertAlmostEqual(float(figures["n1_min_v"]), 0.7, places=6)
+
+    def test_own_blocks_above_kit(self):
+        print("own lv stress above the kit cells'")
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, self.NAMES, kit_drain=1.1)
+            lines = pumpbench.stress_lines(raw, parse_listing(self.LISTING))
+        figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+        self.assertAlmostEqual(float(figures["lv_max_v"]), 1.2, places=6)
+        self.assertAlmostEqual(float(figures["lv_own_max_v"]), 1.2, places=6)
+
+    def test_no_kit_cells(self):
+        listing = "\n".join(self.LISTING.splitlines()[:-1])
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, self.NAMES)
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.stress_lines(raw, parse_listing(listing))
+
+    def test_forward_after_ramp(self):
+        print("well forward bias after the supply ramp")
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, self.NAMES)
+            late = pumpbench.forward_lines(raw, parse_listing(self.LISTING), 0.3e-6, 1e-6, "well_fwd_v")
+            whole = pumpbench.forward_lines(raw, parse_listing(self.LISTING), 0.0, 1e-6, "well_fwd_v")
+        self.assertEqual(late[0], "well_fwd_v = 0.1")
+        self.assertEqual(whole[0], "well_fwd_v = 0.6")
+        self.assertIn("xb", late[1])
 
     def test_without_stage_nodes(self):
         print("stress lines without the stage-1 minimum")
@@ -157,7 +188,7 @@ class StressLinesTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             names = self.NAMES
             raw = self.write(folder, names)
-            self.assertEqual(pumpbench.lowest_stage1(raw, 0.2e-6, 0.8e-6), (0.7, "xbp.xcore.n1b"))
+            self.assertEqual(pumpbench.lowest_stage1(raw, 0.2e-6, 0.8e-6), (0.7, "xbp.n1b"))
             with self.assertRaises(pumpbench.BenchError):
                 pumpbench.lowest_stage1(raw, 2e-6, 3e-6)
 

@@ -10,7 +10,8 @@ from tools.rawfile import read_raw
 from tools.stress import device_stress, read_listing
 
 RANGES = {0: 2.0, 1: 2.6}
-STAGE1_NODES = ("xbp.xcore.n1a", "xbp.xcore.n1b")
+STAGE1_NODES = ("xbp.n1a", "xbp.n1b")
+KIT_CELLS = "xbp.xctl."
 DECISION = "xbp.dec"
 LOGIC_LEVEL = 0.5
 
@@ -19,15 +20,20 @@ class BenchError(ValueError):
     pass
 
 
-def range_volts(text):
-    """Output of the range pin value as the sign-off tool passes it."""
+def range_select(text):
+    """Range pin value as the sign-off tool passes it, 0 or 1 (also written 0.0 or 1.0)."""
     try:
-        selected = int(text)
+        value = float(text)
     except (TypeError, ValueError):
         raise BenchError(f"range {text!r} is not 0 or 1") from None
-    if selected not in RANGES:
-        raise BenchError(f"range {selected} is not 0 or 1")
-    return RANGES[selected]
+    if value not in (0.0, 1.0):
+        raise BenchError(f"range {text!r} is not 0 or 1")
+    return int(value)
+
+
+def range_volts(text):
+    """Output of the range pin value as the sign-off tool passes it."""
+    return RANGES[range_select(text)]
 
 
 def enable_edges(t, enable, vddd):
@@ -67,13 +73,7 @@ def decision_threshold(t, out, clock, decision, vdd, t0, t1, delay=5e-9):
     return highest_low, lowest_high, (highest_low + lowest_high) / 2
 
 
-def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
-    """Stress, forward bias and, unless told not to, the lowest stage-1 node, as printed figures."""
-    results = device_stress(raw, devices, t0, t1, STAGE1_NODES if stage_nodes else ())
-    names = (("lv_max_v", "lv_max_v"), ("hv_max_v", "hv_max_v"),
-             ("well_fwd_max_v", "well_fwd_max_v"), ("body_fwd_max_v", "body_fwd_max_v"))
-    if stage_nodes:
-        names += (("node_min_v", "n1_min_v"),)
+def _peak_lines(results, names):
     lines = []
     for key, printed in names:
         if key not in results:
@@ -83,6 +83,37 @@ def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
         where = f"node {peak.detail}" if peak.device is None else f"{peak.device.label} {peak.detail}"
         lines.append(f"# {printed} at {where}, t = {peak.time * 1e6:.4f} us")
     return lines
+
+
+def own_devices(devices):
+    """Transistors of the project's own blocks, without the kit's interface cells."""
+    own = [device for device in devices if KIT_CELLS not in device.name]
+    if not own or len(own) == len(devices):
+        raise BenchError(f"{len(devices) - len(own)} of {len(devices)} devices are in the kit's cells, "
+                         f"expected some but not all")
+    return own
+
+
+def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
+    """Stress, forward bias and, unless told not to, the lowest stage-1 node, as printed figures.
+
+    The lv stress is printed twice: over every device, and over the project's own
+    blocks alone (lv_own_max_v), without the kit's interface cells.
+    """
+    results = device_stress(raw, devices, t0, t1, STAGE1_NODES if stage_nodes else ())
+    names = (("lv_max_v", "lv_max_v"), ("hv_max_v", "hv_max_v"),
+             ("well_fwd_max_v", "well_fwd_max_v"), ("body_fwd_max_v", "body_fwd_max_v"))
+    if stage_nodes:
+        names += (("node_min_v", "n1_min_v"),)
+    lines = _peak_lines(results, names)
+    own = device_stress(raw, own_devices(devices), t0, t1)
+    return lines + _peak_lines(own, (("lv_max_v", "lv_own_max_v"),))
+
+
+def forward_lines(raw, devices, t0, t1, printed):
+    """Worst well forward bias of the PMOS over [t0, t1], printed under the given name."""
+    results = device_stress(raw, devices, t0, t1)
+    return _peak_lines(results, (("well_fwd_max_v", printed),))
 
 
 def lowest_stage1(raw, t0, t1):

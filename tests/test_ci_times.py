@@ -1,0 +1,51 @@
+"""Tests of the bench CPU time report"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from tools import ci_times  # noqa: E402
+
+
+def write(folder, name, text):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+class BenchTimesTest(unittest.TestCase):
+    def test_known_totals(self):
+        print("bench CPU totals from deck and command runs")
+        with tempfile.TemporaryDirectory() as spec:
+            write(os.path.join(spec, "startup", "tt"), "run.log", "x = 1\nTotal CPU time (seconds) = 120.5 \n")
+            write(os.path.join(spec, "startup", "ss"), "run.log", "Total CPU time (seconds) = 80.0\n")
+            write(os.path.join(spec, "trim", "tt_1"), "command.log", "code = 2\ncpu_s = 30.25\n")
+            totals = ci_times.bench_times(spec)
+        self.assertEqual(totals["startup"], (200.5, 2))
+        self.assertEqual(totals["trim"], (30.25, 1))
+
+    def test_missing_time_fails(self):
+        print("a run without a CPU time fails")
+        with tempfile.TemporaryDirectory() as spec:
+            write(os.path.join(spec, "steady", "tt"), "command.log", "error_pct = 1\n")
+            with self.assertRaises(ci_times.TimeError):
+                ci_times.bench_times(spec)
+            self.assertEqual(ci_times.main([spec]), 1)
+
+    def test_garbled_and_absent(self):
+        with tempfile.TemporaryDirectory() as spec:
+            write(os.path.join(spec, "steady", "tt"), "command.log", "cpu_s = lots\n")
+            with self.assertRaises(ci_times.TimeError):
+                ci_times.bench_times(spec)
+            with self.assertRaises(ci_times.TimeError):
+                ci_times.bench_times(os.path.join(spec, "nothing"))
+            os.makedirs(os.path.join(spec, "empty"))
+            with self.assertRaises(ci_times.TimeError):
+                ci_times.run_cpu(os.path.join(spec, "empty"))
+
+
+if __name__ == "__main__":
+    unittest.main()

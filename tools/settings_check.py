@@ -1,0 +1,71 @@
+"""Steady-state figures under the benches' simulator settings and under tight ones"""
+
+import os
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import steady  # noqa: E402
+from tools import pumpbench, trim_search  # noqa: E402
+from tools.measure import _figure  # noqa: E402
+
+BENCH_OPTIONS = ".option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5"
+BENCH_TRAN = ".tran 0.1n {t_stop} 0 0.3n"
+BENCH_TRTOL = "set xtrtol=7\n"
+TIGHT_OPTIONS = ".option method=gear chgtol=1e-13 reltol=1e-4 abstol=1e-10 vntol=1e-5"
+TIGHT_TRAN = ".tran 0.05n {t_stop} 0 0.05n"
+LIMITS = {"mean_v": 2e-3, "ripple_mv": 5.0, "threshold_v": 2e-3}
+
+
+def tightened(text):
+    t_stop = f"{steady.T_STOP}"
+    bench_tran = BENCH_TRAN.format(t_stop=t_stop)
+    if BENCH_OPTIONS not in text or bench_tran not in text or BENCH_TRTOL not in text:
+        raise pumpbench.BenchError("the steady deck no longer holds the settings that this check compares")
+    text = text.replace(BENCH_OPTIONS, TIGHT_OPTIONS).replace(bench_tran, TIGHT_TRAN.format(t_stop=t_stop))
+    return text.replace(BENCH_TRTOL, "")
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = pumpbench.run_folder()
+    range_sel = pumpbench.range_select(os.environ["SIGNOFF_RANGE_SEL"])
+    target = pumpbench.range_volts(range_sel)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+
+    # choose the code once, as the steady bench does
+    trim_folder = os.path.join(folder, "trim")
+    os.makedirs(trim_folder, exist_ok=True)
+    code = trim_search.run_trim(header, netlist, range_sel, trim_folder, vref=vref).code
+    text = steady.deck_text(header, netlist, range_sel, code, vdd, vddd, vref)
+
+    # run the same deck twice
+    results = {}
+    for name, deck in (("bench", text), ("tight", tightened(text))):
+        run = os.path.join(folder, name)
+        os.makedirs(run, exist_ok=True)
+        print(f"settings check: {name} settings", file=sys.stderr)
+        steady.simulate(run, deck)
+        raw, _ = pumpbench.open_run(run, "steady")
+        results[name], _ = steady.regulation_figures(raw, vdd, target)
+
+    # compare
+    lines = [_figure("code", code)]
+    for key, limit in LIMITS.items():
+        moved = abs(results["bench"][key] - results["tight"][key])
+        lines += [_figure(f"bench_{key}", results["bench"][key]), _figure(f"tight_{key}", results["tight"][key]),
+                  _figure(f"moved_{key}", moved), f"# {key} moved by {moved:.4g}, limit {limit:g}"]
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ValueError, KeyError, OSError, RuntimeError) as error:
+        print(f"settings_check: {error}", file=sys.stderr)
+        sys.exit(1)
