@@ -9,7 +9,7 @@ CONFIG := signoff/boostpump.toml
 VVP := build/rtl/controller.vvp
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 
-.PHONY: all rtl test test-python test-logic test-cosim layout rules crossings startup steady openloop trim logic ci clean
+.PHONY: all rtl test test-python test-logic test-cosim layout layout-files rules crossings startup steady openloop trim logic ci clean
 
 all: rtl
 
@@ -44,9 +44,18 @@ build/tests/%.vvp: tests/%.sv rtl/controller.sv
 # drawn pump core and the own LU.b and wide-line spacing measurements
 layout: build/gds/pump_core.gds
 
+# The script also writes the well junctions, which must equal the committed copy.
 build/gds/pump_core.gds: layout/pump_core.py circuit/pump_core.sp
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump_core.py -rd out=$@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump_core.py \
+	  -rd out=$@ -rd loads=build/gds/pump_core_loads.sp
+	cmp build/gds/pump_core_loads.sp circuit/pump_core_loads.sp || \
+	  { echo "circuit/pump_core_loads.sp differs from what layout/pump_core.py writes" >&2; rm -f $@; exit 1; }
+
+# Redraw the committed junctions and picture after a layout change
+layout-files: build/gds/pump_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump_core.py \
+	  -rd out=build/gds/pump_core.gds -rd png=doc/layout.png
 
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py build/gds/pump_core.gds --cell pump_core

@@ -7,8 +7,6 @@ Boost pump open-loop output at 10 uA
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
 
 * Loosen the charge tolerance and tighten the others, and cap the step at 0.3 ns.
-* The co-simulation bridges make ngspice cut trtol from 7 to 1 for the whole
-* circuit, so xtrtol sets it back to 7 below.
 * The CI cost note in doc compares these settings with reltol 1e-4 and a 0.05 ns cap.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
@@ -53,7 +51,6 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 .tran 0.1n {t_stop} 0 0.3n
 
 .control
-set xtrtol=7
 save nointernals
 run
 rusage totalcputime
