@@ -31,11 +31,11 @@ xc y vss cap_cmim w={side} l={side}
 xa1 pha a1 vdd vss pd_step side=5u
 xa2 a1 a2 vdd vss pd_step side=3u
 xa3 a2 a3 vdd vss pd_step side=3u
-xa4 a3 a4 vdd vss pd_step side=5u l=1u
+xa4 a3 a4 vdd vss pd_step side=3u
 xb1 phb b1 vdd vss pd_step side=5u
 xb2 b1 b2 vdd vss pd_step side=3u
 xb3 b2 b3 vdd vss pd_step side=3u
-xb4 b3 b4 vdd vss pd_step side=5u l=1u
+xb4 b3 b4 vdd vss pd_step side=3u
 
 * C1 plates rise last and fall first, C2 plates overlap. The late step
 * drives the upper nmos of each nand, so its stack node never floats below VSS
@@ -52,9 +52,11 @@ xp1b1 g1b p1b1 vdd vss pd_inv wp={max(2u*k,0.3u)} wn={max(1u*k,0.15u)}
 xp1b2 p1b1 p1b2 vdd vss pd_inv wp={max(8u*k,0.3u)} wn={max(4u*k,0.15u)}
 xp1b3 p1b2 pl1b vdd vss pd_inv wp={32u*k} wn={16u*k}
 
-* C2 plate buffers, half the C1 sizes for half the plate
-xp2a1 h2a p2a1 vdd vss pd_inv wp={max(2u*k,0.3u)} wn={max(1u*k,0.15u)}
-xp2a2 p2a1 pl2a vdd vss pd_inv wp={8u*k} wn={4u*k}
-xp2b1 h2b p2b1 vdd vss pd_inv wp={max(2u*k,0.3u)} wn={max(1u*k,0.15u)}
-xp2b2 p2b1 pl2b vdd vss pd_inv wp={8u*k} wn={4u*k}
+* C2 plate buffers, a taper of four to a 2 pF plate at k=1
+* The last stage is as wide as the C1 one's half, although its plate is half
+* the size, because it carries the output transfer while the plate is high.
+xp2a1 h2a p2a1 vdd vss pd_inv wp={max(4u*k,0.3u)} wn={max(2u*k,0.15u)}
+xp2a2 p2a1 pl2a vdd vss pd_inv wp={16u*k} wn={8u*k}
+xp2b1 h2b p2b1 vdd vss pd_inv wp={max(4u*k,0.3u)} wn={max(2u*k,0.15u)}
+xp2b2 p2b1 pl2b vdd vss pd_inv wp={16u*k} wn={8u*k}
 .ends phase_driver

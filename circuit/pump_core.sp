@@ -8,10 +8,11 @@
 * the auxiliary pump, which runs on the same phases with light loads.
 .subckt pump_branch n1 n2 n1x n2x g gx vout vdd vss pl1 pl2 prg w1 w2 wout
 * flying capacitors, bottom plate on the driver
-xc1 n1 pl1 cap_cmim w=51.6u l=51.6u
-* C1 4.0 pF, twice C2 so stage 1 sags half as far
-xc2 n2 pl2 cap_cmim w=36.5u l=36.5u
-* C2 2.0 pF sets the packet, 45 mV of ripple at tt in the 2.6 V range
+xc1 n1 pl1 cap_cmim w=56.6u l=56.6u
+* C1 4.8 pF, twice C2 so stage 1 sags half as far
+xc2 n2 pl2 cap_cmim w=40u l=40u
+* C2 2.4 pF sets the packet; 2.0 pF left the extracted open-loop output at
+* ss_cold within 20 mV of its limit
 
 * bootstrapped precharge of n1 to vdd
 xmpc n1 g vdd w1 sg13_hv_pmos w=40u l=0.4u ng=8
@@ -93,17 +94,19 @@ xcw vwell vss cap_cmim w=18u l=18u
 * hold vwell at vdd while disabled
 * The enable edge kicks hg up to about vdd through xck, so the hold lets go
 * before the auxiliary pump starts; xhu then keeps hg on vwell.
-xh vdd hg vwell vwell sg13_hv_pmos w=2u l=1u
-* charges 0.6 pF to vdd well within the power-up ramp
+xh vdd hg vwell vwell sg13_hv_pmos w=1u l=1u
+* charges VWELL to vdd within the power-up ramp, yet gives way to the
+* auxiliary pump in the 0.2 V between the kicked hg and vdd
 xhu hg vdd vwell vwell sg13_hv_pmos w=0.5u l=0.4u
 xhc hg vdd hm hm sg13_hv_nmos w=0.5u l=0.45u
 * cascode in an isolated p-well, so no terminal meets the whole of vwell
 xhd hm enb vss vss sg13_hv_nmos w=0.3u l=2u
 * weak, so at disable hg falls only as fast as xh drains vwell
-xck hg en cap_cmim w=6u l=6u
-* 54 fF against about 5 fF on hg
-xen enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xenn enb en vss vss sg13_lv_nmos w=0.15u l=0.13u
+xck hg en cap_cmim w=12u l=12u
+* 216 fF against about 45 fF on hg, so the kick reaches 0.8 vdd
+xen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+* holds enb against the en edge coupled through the wiring beside it
 
 * clamp keeps vwell - vout below 3.3 V at start-up and after disable
 xd1 k1 k1 vwell vwell sg13_hv_pmos w=20u l=0.45u

@@ -319,9 +319,9 @@ def main_branch():
     lane(cell, VOUT, mo.drain.left, 66.86)
 
     # Flying capacitors, top plates brought down in TopMetal1
-    cmim(cell, 36.5, 11.0, 36.6)
-    cmim(cell, 51.6, 3.6, 75.3)
-    box(cell, "topmetal1", 4.0, N1[0], 9.0, 76.3)
+    cmim(cell, 40.0, 11.0, 36.6)
+    cmim(cell, 56.6, 3.6, 78.6)
+    box(cell, "topmetal1", 4.0, N1[0], 9.0, 79.6)
     via(cell, 4.0, N1[0], 9.0, N1[1], "metal3", "topmetal1")
     box(cell, "topmetal1", 26.4, N2[0], 31.4, 37.6)
     via(cell, 26.4, N2[0], 31.4, N2[1], "metal3", "topmetal1")
@@ -425,7 +425,7 @@ def hold_and_clamp():
     well(cell, 1.24, 1.24, 17.81, well_top, "vwell")
     hc = hole_nmos(cell, 2.84, 0.5, "hm")
     hu = Mos(cell, "hvp", 0.5, 0.4, 7.4, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
-    hold = Mos(cell, "hvp", 2, 1.0, 10.48, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
+    hold = Mos(cell, "hvp", 1, 1.0, 10.48, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
     d1 = Mos(cell, "hvp", 20, 0.45, 14.16, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
 
     # Clamp diodes, each in the well of its own source
@@ -436,9 +436,9 @@ def hold_and_clamp():
 
     # Disable pull-down and the enable inverter
     hd = Mos(cell, "hvn", 0.3, 2.0, 44.2, base, source_ext=(2.09, 0), gate_ext=(0, 0.75))
-    enn = Mos(cell, "lvn", 0.15, 0.13, 50.2, base, source_ext=(1.97, 0), gate_ext=(0, 0.75))
+    enn = Mos(cell, "lvn", 0.5, 0.13, 50.2, base, source_ext=(1.97, 0), gate_ext=(0, 0.75))
     well(cell, 52.5, 1.24, 57.6, well_top)
-    en = Mos(cell, "lvp", 0.3, 0.13, 54.88, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
+    en = Mos(cell, "lvp", 1.0, 0.13, 54.88, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
     finish_wells(cell)
 
     # Risers, each to the lane of its net
@@ -462,10 +462,10 @@ def hold_and_clamp():
         up(cell, x, ring_bar, span, 0.4, "metal1")
 
     lane(cell, M0, source_riser(hu, 0.4) - 0.2, 69.2)
-    lane(cell, M1, hc.drain.center().x - 0.2, 84.7)
+    lane(cell, M1, hc.drain.center().x - 0.2, 95.7)
     lane(cell, M2, -23.0, 110.0)
     lane(cell, M3, 3.56, hd.drain.center().x + 0.2)
-    lane(cell, M3, gate_riser(enn) - 0.2, 81.0)
+    lane(cell, M3, gate_riser(enn) - 0.2, 82.0)
     for first, second in zip(diodes, diodes[1:]):
         lane(cell, M4, first.drain.center().x - 0.2, source_riser(second, 0.4) + 0.2)
     lane(cell, M4, gate_riser(hd) - 0.2, en.drain.center().x + 0.2)
@@ -473,17 +473,17 @@ def hold_and_clamp():
 
     # VWELL reservoir and the enable kick capacitor
     cmim(cell, 18, 60.5, 4.0)
-    cmim(cell, 6, 80.0, 4.0)
+    cmim(cell, 12, 81.0, 4.0)
     box(cell, "topmetal1", 68.0, 21.0, 70.0, 25.3)
     via(cell, 68.0, 23.5, 70.0, 25.3, "metal4", "topmetal1")
     wire(cell, "metal4", [(69.0, 24.4), (69.0, sum(M0) / 2)], 0.5)
     via(cell, 68.8, M0[0], 69.2, M0[1], "metal3", "metal4")
-    box(cell, "topmetal1", 83.5, 9.0, 85.5, 13.3)
-    via(cell, 83.5, 11.5, 85.5, 13.3, "metal4", "topmetal1")
-    wire(cell, "metal4", [(84.5, 12.4), (84.5, sum(M1) / 2)], 0.5)
-    via(cell, 84.3, M1[0], 84.7, M1[1], "metal3", "metal4")
-    box(cell, "metal5", 80.0, 10.0, 81.0, M3[1])
-    via(cell, 80.0, M3[0], 81.0, M3[1], "metal3", "metal5")
+    box(cell, "topmetal1", 87.0, 9.0, 96.5, 13.3)
+    via(cell, 94.5, 11.5, 96.5, 13.3, "metal4", "topmetal1")
+    wire(cell, "metal4", [(95.5, 12.4), (95.5, sum(M1) / 2)], 0.5)
+    via(cell, 95.3, M1[0], 95.7, M1[1], "metal3", "metal4")
+    box(cell, "metal5", 81.0, 10.0, 82.0, M3[1])
+    via(cell, 81.0, M3[0], 82.0, M3[1], "metal3", "metal5")
     box(cell, "metal5", 58.3, 10.0, 60.5, 12.0)
     via(cell, 58.3, 10.0, 58.8, 12.0, "metal1", "metal5")
     return cell, dict(M0=M0, M1=M1, M2=M2, M3=M3, M5=M5)
@@ -555,7 +555,7 @@ def build_core():
 
     # Ports of the main branches
     for side, sign in (("b", 1), ("a", -1)):
-        label(top, "metal5", "pl1" + side, sign * 29.4, 127.1)
+        label(top, "metal5", "pl1" + side, sign * 29.4, 135.4)
         label(top, "metal5", "pl2" + side, sign * 66.4, 44.8)
         label(top, "metal3", "vout" + side, sign * 66.4, sum(VOUT) / 2)
         label(top, "metal3", "prg" + side, sign * 66.4, sum(NARROW[1]) / 2)
