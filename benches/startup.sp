@@ -6,8 +6,9 @@ Boost pump start-up from 0 V, disable and restart
 .include $ROOT/circuit/controller_io.sp
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"] delay=150p
 
-* Loosen the charge tolerance and tighten the others, and cap the step at 0.3 ns.
-* The CI cost note in doc compares these settings with reltol 1e-4 and a 0.05 ns cap.
+* Loosen the charge tolerance and tighten the others, which saves a quarter of the
+* CPU time. The step is capped at 0.1 ns, because a comparator latch that
+* regenerates inside a longer step stops the run with a collapsed time step.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * schedule: start, settle for 3.5 us and hold 0.5 us, off until VOUT is below
@@ -50,7 +51,7 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 sdis vout 0 0 en_source discharge
 .model discharge sw vt={-0.5*vddd} vh=0.05 ron=5k roff=1e12
 
-.tran 0.1n {t_stop} 0 0.3n uic
+.tran 0.1n {t_stop} 0 0.1n uic
 
 .control
 save nointernals

@@ -24,8 +24,9 @@ DECK = """Boost pump steady state, trim code {code}
 .include {root}/circuit/controller_io.sp
 .model controller_vvp d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/controller.vvp"] delay=150p
 
-* Loosen the charge tolerance and tighten the others, and cap the step at 0.3 ns.
-* The CI cost note in doc compares these settings with reltol 1e-4 and a 0.05 ns cap.
+* Loosen the charge tolerance and tighten the others, which saves a quarter of the
+* CPU time. The step is capped at 0.1 ns, because a comparator latch that
+* regenerates inside a longer step stops the run with a collapsed time step.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
 * supplies through the package and wiring resistance
@@ -60,7 +61,7 @@ bload vout 0 i={{10u}}*tanh(v(vout)/0.05)
 + v(xbp.n2a)={n2_preset} v(xbp.n2b)={n2_preset}
 + v(xbp.an2a)={n2_preset} v(xbp.an2b)={n2_preset}
 
-.tran 0.1n {t_stop} 0 0.3n
+.tran 0.1n {t_stop} 0 0.1n
 
 .control
 save nointernals

@@ -223,6 +223,11 @@ class Output(unittest.TestCase):
         text = synthetic_text() + "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n"
         self.assertEqual(parse(text)[0], -1)
 
+    def test_every_stepping_failure_then_transient_op_is_accepted(self):
+        steps = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                 "Warning: source stepping failed\nNote: Transient op finished successfully\n")
+        self.assertEqual(parse(synthetic_text() + steps)[0], -1)
+
     def test_empty_output_raises(self):
         self.assert_rejected("", "empty log")
 

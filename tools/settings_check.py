@@ -12,7 +12,7 @@ from tools import pumpbench, trim_search  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 BENCH_OPTIONS = ".option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5"
-BENCH_TRAN = ".tran 0.1n {t_stop} 0 0.3n"
+BENCH_TRAN = ".tran 0.1n {t_stop} 0 0.1n"
 TIGHT_OPTIONS = ".option method=gear chgtol=1e-13 reltol=1e-4 abstol=1e-10 vntol=1e-5"
 TIGHT_TRAN = ".tran 0.05n {t_stop} 0 0.05n"
 LIMITS = {"mean_v": 2e-3, "ripple_mv": 5.0, "threshold_v": 2e-3}

@@ -31,7 +31,7 @@ MISSING = -9.0
 # A failed gmin or source stepping attempt is followed by the next method, and a
 # failure of the last one ends in an error line, so these warnings alone are no failure.
 FATAL = re.compile(r"error|fatal|aborted|too small|failed|no such", re.IGNORECASE)
-RECOVERED = re.compile(r"warning: (dynamic )?(gmin|source) stepping failed", re.IGNORECASE)
+RECOVERED = re.compile(r"warning: (dynamic |true )?(gmin|source) stepping failed", re.IGNORECASE)
 
 
 class TrimError(RuntimeError):
