@@ -12,7 +12,7 @@ from tools import backflow, pumpbench, trim_search, waveform  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
-T_WINDOW = 0.8e-6
+T_WINDOW = 0.6e-6
 T_STOP = 3.0e-6
 LEAD_DROOP = 0.1
 

@@ -106,7 +106,8 @@ xck hg en cap_cmim w=12u l=12u
 * 216 fF against about 45 fF on hg, so the kick reaches 0.8 vdd
 xen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-* holds enb against the en edge coupled through the wiring beside it
+xcenb enb vdd cap_cmim w=6u l=6u
+* 54 fF holds enb within the rails while the en edge couples into it
 
 * clamp keeps vwell - vout below 3.3 V at start-up and after disable
 xd1 k1 k1 vwell vwell sg13_hv_pmos w=20u l=0.45u

@@ -468,7 +468,7 @@ def hold_and_clamp():
     lane(cell, M3, gate_riser(enn) - 0.2, 82.0)
     for first, second in zip(diodes, diodes[1:]):
         lane(cell, M4, first.drain.center().x - 0.2, source_riser(second, 0.4) + 0.2)
-    lane(cell, M4, gate_riser(hd) - 0.2, en.drain.center().x + 0.2)
+    lane(cell, M4, gate_riser(hd) - 0.2, 106.5)
     lane(cell, M5, diodes[-1].drain.center().x - 0.2, gate_riser(diodes[-1]) + 0.2)
 
     # VWELL reservoir and the enable kick capacitor
@@ -484,6 +484,14 @@ def hold_and_clamp():
     via(cell, 95.3, M1[0], 95.7, M1[1], "metal3", "metal4")
     box(cell, "metal5", 81.0, 10.0, 82.0, M3[1])
     via(cell, 81.0, M3[0], 82.0, M3[1], "metal3", "metal5")
+    # Enable-bar load capacitor, its top plate on the enb lane and its bottom plate on VDD
+    cmim(cell, 6, 98.0, 4.0)
+    box(cell, "topmetal1", 99.0, 6.0, 106.5, 8.0)
+    via(cell, 105.0, 6.0, 106.5, 8.0, "metal4", "topmetal1")
+    wire(cell, "metal4", [(105.75, 7.0), (105.75, sum(M4) / 2)], 0.5)
+    via(cell, 105.55, M4[0], 105.95, M4[1], "metal3", "metal4")
+    box(cell, "metal5", 102.0, 10.0, 103.5, M2[1])
+    via(cell, 102.0, M2[0], 103.5, M2[1], "metal3", "metal5")
     box(cell, "metal5", 58.3, 10.0, 60.5, 12.0)
     via(cell, 58.3, 10.0, 58.8, 12.0, "metal1", "metal5")
     return cell, dict(M0=M0, M1=M1, M2=M2, M3=M3, M5=M5)
