@@ -13,7 +13,7 @@ from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
 T_WINDOW = 0.6e-6
-T_STOP = 3.0e-6
+T_STOP = 3.2e-6
 LEAD_DROOP = 0.1
 
 DECK = """Boost pump steady state, trim code {code}

@@ -8,8 +8,8 @@
 * the auxiliary pump, which runs on the same phases with light loads.
 .subckt pump_branch n1 n2 n1x n2x g gx vout vdd vss pl1 pl2 prg w1 w2 wout
 * flying capacitors, bottom plate on the driver
-xc1 n1 pl1 cap_cmim w=56.6u l=56.6u
-* C1 4.8 pF, twice C2 so stage 1 sags half as far
+xc1 n1 pl1 cap_cmim w=63.2u l=63.2u
+* C1 6.0 pF, two and a half times C2, so stage 1 sags less than half as far
 xc2 n2 pl2 cap_cmim w=40u l=40u
 * C2 2.4 pF sets the packet; 2.0 pF left the extracted open-loop output at
 * ss_cold within 20 mV of its limit
@@ -36,10 +36,11 @@ xmcn c n1 gx gx sg13_hv_nmos w=2u l=0.45u
 * output switch and its control inverter
 * The gate falls to this branch's own n1, which sits at vdd while its n2 is
 * boosted, a full vdd below the partner n2 that used to drive it.
-xmo vout go n2 wout sg13_hv_pmos w=60u l=0.4u ng=12
-* wide because the well sits above its source, which costs 0.3 V of threshold
+xmo vout go n2 wout sg13_hv_pmos w=40u l=0.4u ng=8
+* Its gate capacitance loads n2 while it conducts, so a wider switch lowers the
+* open-loop output: 60 um gave 29 mV less than 40 um at ss_cold.
 xgp go n1x n2x wout sg13_hv_pmos w=8u l=0.4u
-* lifts the 100 fF gate to the partner n2 within the 0.6 ns before this plate falls
+* lifts the 70 fF gate to the partner n2 within the 0.6 ns before this plate falls
 xgn go n1x n1 n1 sg13_hv_nmos w=4u l=0.45u
 * isolated p-well on n1, so the drain sees at most n2x - n1
 .ends pump_branch

@@ -251,7 +251,7 @@ def main_branch():
     mcn = hole_nmos(cell, 5.34, 2, "gx")
     gn = hole_nmos(cell, 10.41, 4, "n1")
     gp = Mos(cell, "hvp", 8, 0.4, 15.08, base, source=1.0, source_ext=(0.8, 0), gate_ext=(0, 0.75))
-    mo = Mos(cell, "hvp", 60, 0.4, 18.66, base, ng=12, source=1.0, drain=1.0,
+    mo = Mos(cell, "hvp", 40, 0.4, 18.66, base, ng=8, source=1.0, drain=1.0,
              source_ext=(1.4, 0), gate_ext=(0, 0.75))
 
     # Stage-2 input group in the AN2 well
@@ -320,7 +320,7 @@ def main_branch():
 
     # Flying capacitors, top plates brought down in TopMetal1
     cmim(cell, 40.0, 11.0, 36.6)
-    cmim(cell, 56.6, 3.6, 78.6)
+    cmim(cell, 63.2, 3.6, 78.6)
     box(cell, "topmetal1", 4.0, N1[0], 9.0, 79.6)
     via(cell, 4.0, N1[0], 9.0, N1[1], "metal3", "topmetal1")
     box(cell, "topmetal1", 26.4, N2[0], 31.4, 37.6)
