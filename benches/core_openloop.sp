@@ -32,7 +32,7 @@ xloads 0 vwell pl1a pl1b pl2a pl2b apl1a apl1b apl2a apl2b n1a n1b n2a n2b an1a 
 cload vout 0 50p
 bload vout 0 i={10u}*tanh(v(vout)/0.05)
 
-.ic v(vout)=3.0 v(vwell)=3.2 v(n1a)={vdd} v(n1b)={vdd} v(n2a)={2*vdd} v(n2b)={2*vdd}
+.ic v(vout)=2.85 v(vwell)=3.0 v(n1a)={vdd} v(n1b)={vdd} v(n2a)={2*vdd} v(n2b)={2*vdd}
 + v(an1a)={vdd} v(an1b)={vdd} v(an2a)={2*vdd} v(an2b)={2*vdd}
 
 .tran 0.1n {t_stop} 0 0.3n

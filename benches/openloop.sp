@@ -11,7 +11,8 @@ Boost pump open-loop output at 10 uA
 * regenerates inside a longer step stops the run with a collapsed time step.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
-* VOUT starts a little above its final value, which it reaches in about 1 us
+* VOUT starts above its level at ss_cold by the 90 mV that the load takes during the
+* auxiliary lead, so it meets the main pump near where it settles
 .param t_en=0.1u
 .param t_stop=1.6u
 
@@ -45,7 +46,7 @@ cload vout 0 50p
 bload vout 0 i={10u}*tanh(v(vout)/0.05)
 
 * preset pump state, solved into an operating point
-.ic v(vout)=3.1 v(xbp.vwell)=3.2 v(xbp.n1a)={vdd} v(xbp.n1b)={vdd}
+.ic v(vout)=2.95 v(xbp.vwell)=3.0 v(xbp.n1a)={vdd} v(xbp.n1b)={vdd}
 + v(xbp.n2a)={2*vdd} v(xbp.n2b)={2*vdd} v(xbp.an1a)={vdd} v(xbp.an1b)={vdd}
 + v(xbp.an2a)={2*vdd} v(xbp.an2b)={2*vdd}
 

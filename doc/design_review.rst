@@ -60,9 +60,9 @@ that is not built yet points at its open item in ``signoff/pending``.
      - logic (controller bench and reset test)
    * - CI time: at a fixed 20 ps step the whole circuit would cost 17,000 to 19,000 CPU seconds.
      - high
-     - Edges by breakpoints and a 0.1 ns step cap. The whole circuit still costs about 120 CPU seconds
-       per simulated microsecond, eight times the plan's estimate, and each start-up run takes 18 to
-       23 minutes, past the 10-minute aim (open item longest_run_time).
+     - Edges by breakpoints and a 0.1 ns step cap. The whole circuit still costs more than 100 CPU
+       seconds per simulated microsecond, so the start-up run stays past the 10-minute aim (open item
+       longest_run_time).
      - the CI run time
    * - With VWELL at about 3.5 V as the well of the precharge PMOS, its gate in the precharge window was
        3.5 V below its well at ff_hot, and at ss_cold the reverse body bias left it almost no current.
@@ -80,20 +80,57 @@ that is not built yet points at its open item in ``signoff/pending``.
      - steady and startup hv stress at ff_hot
    * - With two plate phases, an output switch conducted while its own plate moved.
      - high
-     - Four plate phases as above. The current of the output switches during their plate edges is not
-       measured yet.
-     - steady ripple; open item output_switch_edge_current
+     - Four plate phases as above, and each output switch now has its own VOUT pin with an ammeter at
+       the level above. The steady bench prints the charge that flows back through each switch
+       during its own C2 plate's edges, as a share of the average packet: 0.36 to 0.87 % at tt.
+     - steady edge_reverse_pct, own row output_switch_edge_reverse (at most 2 %)
    * - The lv drivers and the comparator run from a supply that may reach 1.32 V, the lv limit, so any
        overshoot on a switching node breaks it.
      - high
-     - Not fixed. The case holds: at ff_hot the phase driver's delay cells reach 1.445 V. The drivers
-       stay lv for now, because hv drivers were estimated to add about 80 uW of switching power
-       against a 130 uW budget.
-     - startup and steady lv stress at ff_hot (open)
+     - Still open. The delay cells no longer kick their outputs (design failure note on lv nodes above
+       their supply), but a lone kit buffer and inverter reach 1.346 V on a 1.32 V supply at ff_hot,
+       and the controller's interface cells are kit cells. The drivers stay lv, because hv drivers
+       were estimated to add about 80 uW of switching power against a 130 uW budget.
+     - startup and steady lv stress at ff_hot (open); kitcells; lv_own_max_v
    * - Start-up forward-biases the wells before VWELL and the auxiliary nodes are up, and nothing fails.
      - medium
-     - Partly. The auxiliary switches have their wells on their own higher node, and the start-up bench
-       prints the worst well forward bias: 1.43 V at tt, at the auxiliary output switch in the first
-       auxiliary cycles. VWELL is not held at VDD while disabled, and no gate on the forward bias
-       exists yet.
-     - startup well_fwd_max_v; open item startup_well_bias
+     - Partly. VWELL is held at VDD while disabled, the auxiliary precharges stay on in reset and
+       while disabled, and each auxiliary switch has a well that a pair of small PMOS holds at its
+       higher terminal. The worst forward bias after the supply ramp fell from 1.43 V to 0.85 V, now
+       at a well selector on the first auxiliary boost, and rows of the project's own fail above
+       0.4 V (design failure note on the well forward bias).
+     - own rows startup_well_forward and steady_well_forward (open)
+   * - CI did not fit the machine: every start-up run reached its 30-minute time-out, and a steady
+       run cost about 350 CPU s per simulated microsecond with the machine full.
+     - high
+     - Phase drivers of 104 instead of 160 transistors, and each bench shortened to what its figure
+       needs (start-up 5.45 instead of 10.45 us, open loop 1.6 instead of 3.2 us). A longer step cap
+       and a looser trtol were tried and dropped, because they stopped runs (CI cost note).
+     - CPU time of each bench and the total, printed by ``.ci/run``
+   * - The start-up at ss_cold rose only 0.45 V/us and missed 3 % by far.
+     - high
+     - Both transfer switches were cut off a threshold above their gates. The stage-2 input switch's
+       control inverter now pulls its gate to the partner's precharge gate, 0 V during the refill,
+       and the output switch's gate falls to its own N1 through a control inverter (design failure
+       note on the start-up at ss_cold).
+     - function_corners at ss_cold, both ranges
+   * - Drawing the core would break LVS on its ideal capacitors or lose the well junctions.
+     - medium
+     - The core holds kit devices only. Its junctions sit at the level above, written by the layout
+       script from the drawn wells, and ``make layout`` fails if the committed copy differs.
+     - pump_core drc, lvs and open_loop_output_extracted
+   * - The extracted core's open-loop output at ss_cold was 2.784 V, under its 2.8 V limit.
+     - high
+     - Full-width C2 plate buffers, C1 of 6 pF and C2 of 2.4 pF, and a 40 um output switch whose gate
+       loads N2 less (design failure note on the extracted open-loop output).
+     - open_loop_output_extracted and open_loop_output at ss_cold
+   * - The trimmed threshold was checked only at tt, where it is trimmed.
+     - medium
+     - The trim bench trims at 1.2 V and 27 C and checks at the corner, and the 25 samples of each
+       range now run at every corner.
+     - trimmed_threshold at tt, ss_cold and ff_hot
+   * - Runs stopped with "timestep too small" at a longer step cap.
+     - medium
+     - The cap stays at 0.1 ns (design failure note on the step cap).
+     - every whole-circuit bench
+

@@ -1,0 +1,55 @@
+# Cost of the whole-circuit benches
+
+CI has two hours on an 8-core machine, and the whole-circuit transients are most of it. This note
+records what a simulated microsecond costs, where the cost comes from, and what was changed. Every
+figure names the run that made it. The measurements were made while designing, with one to four
+other simulations on the machine. CI runs with every core busy, which costs about half as much again,
+and `.ci/run` prints the CPU time of every bench of its own run.
+
+## Where the time goes
+
+Each row is the open-loop deck cut to 0.4 us at tt, with `.option acct` and `rusage all`, run by
+`signoff sim` on the schematic. "Landed" is the circuit of commit d922608.
+
+| Circuit and settings | Time points (rejected) | Newton iterations | Analysis CPU | Device load |
+|---|---|---|---|---|
+| landed, 0.1 ns cap | 7,424 (1,068) | 21,752 | 69.6 s | 59.4 s |
+| landed, 0.2 ns cap | 5,803 (1,130) | 18,681 | 52.2 s | |
+| landed, 0.3 ns cap | 5,367 (1,159) | 17,875 | 46.0 s | |
+| landed, 0.5 ns cap | 5,013 (1,180) | 16,986 | 45.9 s | |
+| new phase drivers, 0.3 ns cap | 5,095 (1,078) | 16,567 | 39.8 s | |
+| same, divider replaced by two resistors | 5,097 (1,082) | 16,584 | 20.4 s | |
+| same, divider string without its select tree | 5,085 | 16,538 | 27.8 s | |
+| new core and drivers, 0.3 ns cap | 5,068 (1,050) | 16,814 | 40.2 s | 35.1 s |
+| same with `set xtrtol=7` | 2,907 (300) | 10,032 | 39.2 s | |
+
+Device loading is 85 % of the CPU, so the cost follows the number of PSP evaluations, not the
+number of nodes. By block, the divider's select tree (134 transistors) took about 12 s of the 40 s,
+its rhigh string about 7 s, and the other 280 transistors about 20 s. The divider was left as it is,
+because its taps carry the trim.
+
+## What was changed
+
+- Phase drivers. Each sequence step was two long-channel inverters. It is now one minimum inverter
+  into a MIM load, and the input and precharge buffers are gone. The two drivers went from 160 to
+  104 transistors, with the plate edges within 0.1 ns of the old ones at tt.
+- Simulated time. The open-loop bench runs 1.6 us instead of 3.2 us (its output is settled after
+  1.2 us). The steady bench runs 3.0 us instead of 3.8 us and measures from 0.8 us. The start-up
+  bench takes its error 3.5 to 4.0 us after enable and runs the restart only 0.6 us past the
+  re-enable, 5.45 us instead of 10.45 us.
+- The trim search takes 15 to 25 CPU s a die at ss_cold and ff_hot (`signoff sim signoff/boostpump.toml
+  trim --corner ss_cold,ff_hot --samples 2`).
+
+The simulator settings are those of the landed benches: gear, reltol 5e-4, a 0.1 ns step cap and
+ngspice's own trtol. Two cheaper settings were tried and dropped, so no setting changed and no
+comparison against tight settings was needed. `tools/settings_check.py` is kept for the next change.
+
+- A 0.3 ns step cap. The steady bench at tt stopped with "timestep too small" 2.47 us into its run,
+  with the comparator latch regenerating inside one 0.3 ns step. The start-up bench at ss_cold stopped
+  the same way 4.07 us into its run.
+- trtol. The co-simulation bridges are XSPICE devices, so ngspice cuts trtol from 7 to 1 for the whole
+  circuit ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` cut the iterations by 40 %
+  at a 0.3 ns cap and the CPU of a 3 us steady run at tt by 25 % at a 0.1 ns cap (266 s against
+  353 s, decks `sA.sp` and `sB.sp` run by hand beside each other). At a 0.3 ns cap it stopped the
+  steady bench 0.57 us into its run and the start-up bench at ss_cold 4.2 us into its run. A void run
+  fails CI, so trtol stays at ngspice's own value.

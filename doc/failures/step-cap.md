@@ -1,0 +1,17 @@
+# Runs stopped by a longer step cap
+
+## What was seen
+
+With the step capped at 0.3 ns instead of 0.1 ns, the steady bench at tt stopped with "timestep too
+small" 2.47 us into its run, and the start-up bench at ss_cold 4.07 us into its run. Both had passed
+at 0.3 ns on an earlier circuit.
+
+## Cause
+
+At the stop the comparator clock had just risen and its latch outputs were moving by 0.2 to 0.6 V
+from one time point to the next, 0.3 ns apart. The latch regenerates within one such step, and the
+Newton iteration of the next point fails. The landed benches had met the same fault at 0.2 ns.
+
+## Fix
+
+The cap stays at 0.1 ns. The CI cost note in doc has the cost of each setting tried.
