@@ -15,3 +15,7 @@ echo "logic: controller bench" >&2
 iverilog -g2012 -Wall -o "$out/controller_tb.vvp" rtl/controller.sv tests/controller_tb.sv
 vvp -n "$out/controller_tb.vvp" > "$out/controller.log"
 grep -E '^failures = [0-9]+$' "$out/controller.log" | sed 's/^failures/controller_failures/'
+
+# report the CPU time of both benches
+times > "$out/times.log"
+awk 'NR == 2 { split($1, u, /[ms]/); split($2, k, /[ms]/); printf "cpu_s = %.2f\n", u[1] * 60 + u[2] + k[1] * 60 + k[2] }' "$out/times.log"
