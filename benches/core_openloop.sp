@@ -40,7 +40,7 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 .control
 save v(vout) v(vwell)
 run
-rusage totalcputime
+shell sh $ROOT/tools/ngspice_cpu.sh
 meas tran vout_v avg v(vout) from=1.2u to=1.6u
 meas tran vout_ripple_v pp v(vout) from=1.2u to=1.6u
 meas tran vout_early_v avg v(vout) from=0.8u to=1.2u

@@ -18,7 +18,7 @@ cinv yi 0 5f
 .control
 save all
 run
-rusage totalcputime
+shell sh $ROOT/tools/ngspice_cpu.sh
 listing e > listing.txt
 write kitcells.raw
 .endc

@@ -56,7 +56,7 @@ sdis vout 0 0 en_source discharge
 .control
 save nointernals
 run
-rusage totalcputime
+shell sh $ROOT/tools/ngspice_cpu.sh
 listing e > listing.txt
 write startup.raw
 .endc

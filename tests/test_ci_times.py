@@ -20,8 +20,8 @@ class BenchTimesTest(unittest.TestCase):
     def test_known_totals(self):
         print("bench CPU totals from deck and command runs")
         with tempfile.TemporaryDirectory() as spec:
-            write(os.path.join(spec, "startup", "tt"), "run.log", "x = 1\nTotal CPU time (seconds) = 120.5 \n")
-            write(os.path.join(spec, "startup", "ss"), "run.log", "Total CPU time (seconds) = 80.0\n")
+            write(os.path.join(spec, "startup", "tt"), "run.log", "x = 1\ncpu_s = 120.5\n")
+            write(os.path.join(spec, "startup", "ss"), "run.log", "Total elapsed time (seconds) = 99.0\ncpu_s = 80.0\n")
             write(os.path.join(spec, "trim", "tt_1"), "command.log", "code = 2\ncpu_s = 30.25\n")
             totals = ci_times.bench_times(spec)
         self.assertEqual(totals["startup"], (200.5, 2))

@@ -5,8 +5,7 @@ import os
 import re
 import sys
 
-DECK_CPU = re.compile(r"^Total CPU time \(seconds\) = (\S+)", re.MULTILINE)
-COMMAND_CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.MULTILINE)
+CPU = re.compile(r"^cpu_s = (\S+)\s*$", re.MULTILINE)
 LOGS = ("run.log", "command.log")
 
 
@@ -15,7 +14,7 @@ class TimeError(ValueError):
 
 
 def run_cpu(folder):
-    """CPU seconds of one run folder, from ngspice's rusage line or the bench's cpu_s figure."""
+    """CPU seconds of one run folder, from the cpu_s figure that every bench prints."""
     values = []
     found_log = False
     for name in LOGS:
@@ -25,7 +24,7 @@ def run_cpu(folder):
         found_log = True
         with open(path, errors="replace") as handle:
             text = handle.read()
-        values += DECK_CPU.findall(text) + COMMAND_CPU.findall(text)
+        values += CPU.findall(text)
     if not found_log:
         raise TimeError(f"{folder}: no run log")
     if not values:
