@@ -4,12 +4,16 @@ This IP is a regulated two-stage charge pump for the transfer-gate and reset dri
 sensor. From a 1.2 V rail (1.14 to 1.32 V) it delivers 2.0 V or 2.6 V, chosen by the RANGE pin and
 trimmed by a 4-bit code, at 10 uA into 50 pF, from -20 to 85 C.
 
-The pump has two branches of two stages. Every charge-transfer switch is an sg13_hv PMOS gated from
-the opposite-phase node of its own stage, so no threshold is lost at the output. A smaller auxiliary
-pump of the same form runs on the same phases and holds the n-well of every main switch at the
-matching node of its own cycle. A bootstrapped precharge sets the stage-1 nodes to VDD. A rhigh divider
-and a clocked comparator close the loop by skipping pump cycles, and a SystemVerilog controller makes
-the phases from an 80 MHz clock.
+The pump has two branches of two stages with flying capacitors of 6.0 pF (C1) and 2.4 pF (C2).
+Every charge-transfer switch is an sg13_hv PMOS with no threshold lost at the output. The stage-2
+input switch and the output switch of each branch are driven by control inverters: the input switch's
+gate falls to the partner's precharge gate, 0 V during the refill, and the output switch's gate falls
+to its own N1, which sits at VDD while its N2 is boosted. A smaller auxiliary pump of the same form
+runs on the same phases and holds the n-well of every main switch at the matching node of its own
+cycle, and each auxiliary switch has a well held at its higher terminal. VWELL is held at VDD while
+the pump is disabled. A bootstrapped precharge sets the stage-1 nodes to VDD. A rhigh divider and a
+clocked comparator close the loop by skipping pump cycles, and a SystemVerilog controller makes the
+phases from an 80 MHz clock.
 
 ```
           VDD                                                      VOUT ──┬── 50 pF, 10 uA
@@ -25,46 +29,67 @@ the phases from an 80 MHz clock.
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level SPICE with estimated junction and wire
-loads, no extracted layout), in one `signoff run signoff/boostpump.toml` of commit 6362fe3 on this
-machine (8 cores). The start-up error is the mean of the last microsecond before each disable and at
-the end of the restart. Limits are the specification's.
+The extracted figures come from one `.ci/run` on a clean clone of commit edd29b1 on this machine
+(8 cores, 1,321 s in all): the whole-circuit benches of `signoff run signoff/boostpump.toml`, which
+simulate the drawn pump core from its extracted netlist, and `signoff run signoff/pump_core.toml`
+for the core alone. The schematic figures come from `signoff sim signoff/boostpump.toml startup
+steady openloop --schematic` and `signoff sim signoff/pump_core.toml openloop --schematic` on the
+same commit, with the same junctions but no wiring capacitance in the core. Limits are the
+specification's; rows marked "own" are the project's own.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| Start-up settled error, 2.0 V / 2.6 V range | 0.87 / 0.39 % | not settled, 29 % low (2.6 V range) | 0.57 / 0.08 % | at most 3 % |
-| Settling from enable into 3 %, 2.0 V / 2.6 V range (transistors) | 2.5 / 3.2 us | not within the bench | 1.4 / 1.9 us | model row, at most 10 us |
-| Steady error after trim, 2.0 V / 2.6 V range | 0.88 / 0.35 % | 1.38 / 0.81 % | 0.50 % / no value | at most 3 % |
-| Ripple, 2.0 V / 2.6 V range | 34 / 45 mV | 26 / 42 mV | 54 mV / no value | at most 160 mV |
-| Open-loop output at 10 uA, VDD 1.14 V | 2.973 V | 2.969 V | 2.967 V | at least 2.8 V |
-| Largest lv terminal pair, start-up / steady | 1.299 / 1.299 V | 1.237 / 1.235 V | 1.445 / 1.445 V | at most 1.32 V |
-| Largest hv terminal pair, start-up / steady | 2.85 / 2.52 V | 2.95 / 2.31 V | 2.93 / 2.86 V | at most 3.3 V |
-| Worst well forward bias, start-up / steady | 1.43 / 0.22 V | 1.31 / 0.22 V | 1.49 / 0.30 V | printed, 0.4 V plan rule |
-| Lowest N1 while regulating | 0.85 V | 0.88 V | 0.79 V | printed |
-| Analog supply power, 2.6 V range | 71.1 uW | | | at most 130 uW |
-| Threshold after trim, 25 mismatch samples, both ranges | 0.31 to 1.54 % | | | at most 3 % |
-| Threshold before trim, same samples | 0.03 to 3.37 % | | | reported |
+| Start-up error 3.5 to 4.0 us after enable, 2.0 / 2.6 V range, extracted | 0.17 / 0.08 % | 0.99 / 0.87 % | 0.06 / 0.41 % | at most 3 % |
+| same, schematic | 0.32 / 0.23 % | 1.04 / 0.82 % | 0.06 / 0.39 % | at most 3 % |
+| Settling into 3 % from enable, 2.0 / 2.6 V range, extracted (printed) | 1.48 / 1.90 us | 1.83 / 2.50 us | 1.28 / 1.45 us | model row, at most 10 us |
+| Steady error after trim, 2.0 / 2.6 V range, extracted | 0.19 / 0.13 % | 0.92 / 0.79 % | 0.33 / 0.44 % | at most 3 % |
+| same, schematic | 0.13 / 0.02 % | 0.93 / 0.81 % | void run / 0.50 % | at most 3 % |
+| Ripple, 2.0 / 2.6 V range, extracted | 79 / 49 mV | 45 / 48 mV | 108 / 86 mV | at most 160 mV (stretch 100) |
+| Open-loop output at 10 uA and 1.14 V, whole circuit, extracted | 2.908 V | 2.837 V | 2.930 V | at least 2.8 V |
+| same, schematic | 2.948 V | 2.900 V | 2.949 V | at least 2.8 V |
+| Open-loop output of the core alone, extracted | 2.969 V | 2.873 V | 2.991 V | at least 2.8 V |
+| same, schematic | 3.012 V | 2.946 V | 3.029 V | at least 2.8 V |
+| Largest lv terminal pair, start-up / steady, extracted | 1.294 / 1.284 V | 1.252 / 1.235 V | 1.415 / 1.415 V | at most 1.32 V (open) |
+| Lone kit buffer and inverter on a 0.1 ns edge | 1.238 V | 1.201 V | 1.346 V | reported |
+| Largest hv terminal pair, start-up / steady, extracted | 2.874 / 2.335 V | 2.698 / 2.218 V | 3.067 / 2.566 V | at most 3.3 V |
+| same, start-up, schematic | 3.090 V | 2.957 V | 3.314 V | at most 3.3 V (open, outside CI) |
+| Analog supply power, 2.6 V range, extracted / schematic | 70.7 / 65.8 uW | | | at most 130 uW |
+| Threshold after trim, 25 mismatch samples, both ranges | 0.31 to 1.54 % | 0.54 to 1.79 % | 0.35 to 1.73 % | at most 3 % |
+| Threshold before trim, same samples | 0.03 to 3.37 % | 0.02 to 3.56 % | 0.02 to 3.76 % | reported |
+| Well forward bias after the supply ramp, start-up, extracted (own) | 0.85 V | 0.83 V | 0.84 V | at most 0.4 V (open) |
+| Well forward bias, steady, extracted (own) | 0.35 V | 0.39 V | 0.57 V | at most 0.4 V (open) |
+| Reverse charge at an output switch's own plate edges, extracted (own) | 0.62 % | 0.97 % | 0.42 % | at most 2 % of the packet |
 | Controller reset test, unknown outputs | 0 | | | 0 |
 
-"No value" marks a run whose figure was missing: the steady bench at ff_hot in the 2.6 V range found
-whole limit cycles over only 1.95 us of its window, against the 2 us it requires, and now runs longer.
-In that run the start-up script stopped at ss_cold because the output had not begun to regulate;
-the ss_cold start-up figures above come from the current script, which reports an unsettled output
-instead of stopping, run on the raw file of that same run.
-The lv stress at ff_hot is the overshoot of switching lv nodes above a 1.32 V supply, and the well
-forward bias at start-up comes from the first auxiliary cycles; both stand in `signoff/pending`.
+Every whole-circuit run of the CI run finished. In the schematic run the steady bench at ff_hot in
+the 2.0 V range stopped with "timestep too small" during a comparator decision (design failure note
+on the step cap), and the schematic core, which lacks the wiring capacitance of the drawn one, put
+3.314 V across the main stage-2 input switch at ff_hot during start-up. Both are listed in
+`signoff/pending`, with the rows that are not met and the parts of the specification that are not
+built yet (the real-number model, the controller's flow, the planted circuit and logic faults and
+the datasheet).
 
-The whole circuit costs about 120 CPU seconds per simulated microsecond. CPU time of each run at tt in
-that run: start-up 1167 s (2.0 V range) and 1261 s (2.6 V range), steady 313 s and 411 s including
-the trim search, open loop 373 s, trim search about 12 s per die. The longest run was the ss_cold
-start-up at 1348 s, over the 10 minutes aimed at. The spec group of the sign-off took 1679 s of wall
-time; the time of the whole CI run is printed by `.ci/run`.
+CI prints the CPU time of each bench. In the run above the start-up runs took 602 to 653 CPU s each,
+the steady runs 348 to 375 s, the open-loop runs about 210 s and the trim runs about 20 s, 9,694 CPU s
+in all (CI cost note in doc).
+
+## Drawn core
+
+![pump_core](doc/layout.png)
+
+`layout/pump_core.py` draws the main and auxiliary pump in one cell of 134.8 um by 228.7 um, with
+the two branches of each pump mirrored about the vertical axis and the capacitors of each pair side by
+side. In the CI run above the core has no error in the kit's KLayout DRC (density and antenna rules
+aside), matches its schematic in signoff's LVS, and has no violation of LU.b and the wide-line spacing
+rules in the project's own script (`make rules`). A planted layout fault (a Metal5 stub from each C2
+plate to its C1 plate, `tests/faults/plate_short.patch`) is caught by LVS.
 
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
-Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's sign-off command. The last line
-that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off.
+Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, and
+`signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict,
+and only SIGNOFF PASS is signed off.
 
 Run the start-up bench at the typical corner:
 
@@ -72,23 +97,39 @@ Run the start-up bench at the typical corner:
 make startup CORNER=tt
 ```
 
-Run the project's own tests (measurement code, trim search and the controller benches):
+Run the project's own tests (measurement code, trim search, layout rule script and the controller
+benches):
 
 ```
 make test
 ```
 
+Draw the pump core and measure the LU.b and wide-line spacing rules on it with the project's own
+script:
+
+```
+make layout
+make rules
+```
+
+`make layout` also writes the well junctions of the drawn core and stops if they differ from
+`circuit/pump_core_loads.sp`. After a change to `layout/pump_core.py`, `make layout-files` writes
+that file and `doc/layout.png` again. `make crossings` runs the shortest benches at the crossings
+of the corners (doc/crossings.rst).
+
 `make ci` runs the whole check that CI runs (`.ci/run`): it builds from source, runs `make test`,
-then `signoff run signoff/boostpump.toml` and prints the open items and the total time.
+draws the core and measures its rules, runs `signoff run` on `signoff/pump_core.toml` and
+`signoff/boostpump.toml`, prints the CPU time of every bench, the open items and the total time.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
-| circuit/ | hand-written SPICE, one block a file (pump_core, phase_driver, divider, comparator), the top level boostpump and the controller's co-simulation block |
+| circuit/ | hand-written SPICE, one block a file (pump_core, phase_driver, divider, comparator), the top level boostpump, the core's junctions (written by the layout script) and the controller's co-simulation block |
+| layout/ | the klayout.db script that draws pump_core |
 | rtl/ | the controller and its co-simulation wrapper |
 | benches/ | the benches that signoff runs |
-| tools/ | measurement code, the trim search and the divider generator |
-| tests/ | tests of the measurement code and the controller benches; inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the design review table and one note for each design failure |
+| tools/ | measurement code, the trim search, the divider generator, the layout rule script and the CI time report |
+| tests/ | tests of the measurement code and the controller benches; inputs in tests/cases/; planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the list of open items |
+| doc/ | the design review table, the crossing runs, the CI cost note and one note for each design failure |

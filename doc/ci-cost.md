@@ -28,6 +28,22 @@ number of nodes. By block, the divider's select tree (134 transistors) took abou
 its rhigh string about 7 s, and the other 280 transistors about 20 s. The divider was left as it is,
 because its taps carry the trim.
 
+## In CI
+
+`.ci/run` on a clean clone of commit edd29b1 took 1,321 s and printed 9,694 CPU s in all:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| start-up, 5.45 us each | 6 | 3,797 s (602 to 653 s a run) |
+| steady, 3.2 us each with its trim search | 6 | 2,188 s (348 to 375 s a run) |
+| open loop, 1.6 us each | 3 | 633 s |
+| trim, 25 dies a range at each corner | 150 | 2,997 s (20 s a run) |
+| open loop of the drawn core alone (signoff/pump_core.toml) | 3 | 78 s |
+| kit cells and logic | 4 | 1 s |
+
+A start-up run cost about 115 CPU s per simulated microsecond with the machine full, against about
+350 s for the landed circuit in its CI run.
+
 ## What was changed
 
 - Phase drivers. Each sequence step was two long-channel inverters. It is now one minimum inverter

@@ -41,5 +41,7 @@ The `kitcells` bench drives a lone sg13g2_buf_2 and a lone sg13g2_inv_1 with the
 co-simulation bridge, on a 1.32 V supply at ff_hot. The buffer reached 1.346 V (drain to source of its
 output NMOS) and the inverter 1.345 V (`signoff sim signoff/boostpump.toml kitcells --corner
 ff_hot`). The controller's interface cells are such kit cells, so the lv stress rows cannot be met at
-ff_hot while the lv logic runs from a 1.32 V supply, and they stay in signoff/pending. The benches
+ff_hot while the lv logic runs from a 1.32 V supply, and they stay in signoff/pending. In CI of commit
+edd29b1 the rows gave 1.25 to 1.29 V at ss_cold and tt and 1.41 V at ff_hot, where the worst device
+is one of the project's own, in the auxiliary phase driver. The benches
 print the project's own blocks apart (`lv_own_max_v`), and CI prints both for every corner.

@@ -15,3 +15,12 @@ Newton iteration of the next point fails. The landed benches had met the same fa
 ## Fix
 
 The cap stays at 0.1 ns. The CI cost note in doc has the cost of each setting tried.
+
+## Still seen at 0.1 ns
+
+Outside CI, the steady bench on the schematic core at ff_hot in the 2.0 V range (`signoff sim
+signoff/boostpump.toml startup steady openloop --schematic`, commit edd29b1) stopped the same way
+0.62 us into its run, again with the comparator latch moving by up to 0.6 V between time points. The
+same deck cut to 0.8 us ran through, so the stop depends on the time-step history and could not be
+reproduced to test a remedy. CI of the same commit, on the extracted core, had no stop. The case
+stays open in signoff/pending.

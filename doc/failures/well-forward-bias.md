@@ -22,11 +22,10 @@ nodes, which are the wells of the main precharge switches, sat a threshold below
 
 ## Where it stands
 
-After the supply ramp, the start-up bench on the drawn core gives 0.84 to 0.85 V at tt, ss_cold and
-ff_hot (`signoff sim signoff/boostpump.toml startup --corner C --at range_sel=1`, commit 3ccd642),
-always at a well selector of an auxiliary precharge switch 27 ns after enable, on the first
-auxiliary boost. The steady bench gives 0.34 to 0.35 V at tt and 0.55 V at ff_hot in the 2.6 V
-range, at the same device, at the first boost after a skipped cycle.
+In CI of commit edd29b1, after the supply ramp, the start-up bench on the drawn core gives 0.833 to
+0.849 V at every corner and range, always at the well selector of an auxiliary precharge switch 27 ns
+after enable, on the first auxiliary boost. The steady bench gives 0.34 to 0.39 V at tt and ss_cold
+and 0.55 to 0.57 V at ff_hot, at the same device, on the first boost after a skipped cycle.
 
 A selector conducts only once its source is a threshold above the well, and the plate edge lifts
 the source by VDD in about 0.3 ns, faster than the selector can lift 43 fF of well and wiring. This
