@@ -4,6 +4,7 @@ import os
 import resource
 import subprocess
 import sys
+from collections import namedtuple
 
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
@@ -134,26 +135,36 @@ def regulation_figures(raw, vdd, target):
     return figures, lines
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = pumpbench.run_folder()
-    range_sel = pumpbench.range_select(os.environ["SIGNOFF_RANGE_SEL"])
-    target = pumpbench.range_volts(range_sel)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
+Run = namedtuple("Run", "header netlist folder range_sel target vdd vddd vref")
 
-    # choose the die's code at 1.2 V and 27 C on divider and comparator
-    trim_folder = os.path.join(folder, "trim")
-    os.makedirs(trim_folder, exist_ok=True)
-    trim = trim_search.run_trim(header, netlist, range_sel, trim_folder, vref=vref)
+
+def run_settings():
+    """The run's files, range and supplies, as the sign-off tool passes them."""
+    range_sel = pumpbench.range_select(os.environ["SIGNOFF_RANGE_SEL"])
+    return Run(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], pumpbench.run_folder(),
+               range_sel, pumpbench.range_volts(range_sel), float(os.environ["SIGNOFF_VDD"]),
+               float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VREF"]))
+
+
+def trim_die(run):
+    """Choose the die's code at 1.2 V and 27 C on divider and comparator."""
+    folder = os.path.join(run.folder, "trim")
+    os.makedirs(folder, exist_ok=True)
+    return trim_search.run_trim(run.header, run.netlist, run.range_sel, folder, vref=run.vref)
+
+
+def main():
+    run = run_settings()
+    vdd = run.vdd
+
+    # choose the die's code
+    trim = trim_die(run)
     lines = [_figure("code", trim.code)]
 
     # run the whole circuit with the code held
-    simulate(folder, deck_text(header, netlist, range_sel, trim.code, vdd, vddd, vref))
-    raw, devices = pumpbench.open_run(folder, "steady")
-    figures, regulation_lines = regulation_figures(raw, vdd, target)
+    simulate(run.folder, deck_text(run.header, run.netlist, run.range_sel, trim.code, vdd, run.vddd, run.vref))
+    raw, devices = pumpbench.open_run(run.folder, "steady")
+    figures, regulation_lines = regulation_figures(raw, vdd, run.target)
     lines += regulation_lines + [_figure("trim_threshold_v", trim.code_threshold_v)]
     t = raw.time
     end = t[-1]

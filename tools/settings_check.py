@@ -8,7 +8,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import steady  # noqa: E402
-from tools import pumpbench, trim_search  # noqa: E402
+from tools import pumpbench  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 BENCH_OPTIONS = ".option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5"
@@ -27,30 +27,21 @@ def tightened(text):
 
 
 def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = pumpbench.run_folder()
-    range_sel = pumpbench.range_select(os.environ["SIGNOFF_RANGE_SEL"])
-    target = pumpbench.range_volts(range_sel)
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
+    run = steady.run_settings()
 
     # choose the code once, as the steady bench does
-    trim_folder = os.path.join(folder, "trim")
-    os.makedirs(trim_folder, exist_ok=True)
-    code = trim_search.run_trim(header, netlist, range_sel, trim_folder, vref=vref).code
-    text = steady.deck_text(header, netlist, range_sel, code, vdd, vddd, vref)
+    code = steady.trim_die(run).code
+    text = steady.deck_text(run.header, run.netlist, run.range_sel, code, run.vdd, run.vddd, run.vref)
 
     # run the same deck twice
     results = {}
     for name, deck in (("bench", text), ("tight", tightened(text))):
-        run = os.path.join(folder, name)
-        os.makedirs(run, exist_ok=True)
+        folder = os.path.join(run.folder, name)
+        os.makedirs(folder, exist_ok=True)
         print(f"settings check: {name} settings", file=sys.stderr)
-        steady.simulate(run, deck)
-        raw, _ = pumpbench.open_run(run, "steady")
-        results[name], _ = steady.regulation_figures(raw, vdd, target)
+        steady.simulate(folder, deck)
+        raw, _ = pumpbench.open_run(folder, "steady")
+        results[name], _ = steady.regulation_figures(raw, run.vdd, run.target)
 
     # compare
     lines = [_figure("code", code)]
