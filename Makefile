@@ -53,7 +53,9 @@ build/gds/pump_core.gds: layout/pump_core.py circuit/pump_core.sp
 	  { echo "circuit/pump_core_loads.sp differs from what layout/pump_core.py writes" >&2; rm -f $@; exit 1; }
 
 # Redraw the committed junctions and picture after a layout change
-layout-files: build/gds/pump_core.gds
+# This runs the script directly, because the GDS rule stops while the junctions differ.
+layout-files:
+	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pump_core.py \
 	  -rd out=build/gds/pump_core.gds -rd png=doc/layout.png
 
