@@ -82,7 +82,8 @@ that is not built yet points at its open item in ``signoff/pending``.
      - high
      - Four plate phases as above, and each output switch now has its own VOUT pin with an ammeter at
        the level above. The steady bench prints the charge that flows back through each switch
-       during its own C2 plate's edges, as a share of the average packet: 0.36 to 0.87 % at tt.
+       during its own C2 plate's edges, as a share of the average packet: 0.33 to 0.97 % at
+       every corner in CI of commit edd29b1 (extracted core).
      - steady edge_reverse_pct, own row output_switch_edge_reverse (at most 2 %)
    * - The lv drivers and the comparator run from a supply that may reach 1.32 V, the lv limit, so any
        overshoot on a switching node breaks it.
@@ -96,7 +97,8 @@ that is not built yet points at its open item in ``signoff/pending``.
      - medium
      - Partly. VWELL is held at VDD while disabled, the auxiliary precharges stay on in reset and
        while disabled, and each auxiliary switch has a well that a pair of small PMOS holds at its
-       higher terminal. The worst forward bias after the supply ramp fell from 1.43 V to 0.85 V, now
+       higher terminal. The worst forward bias after the supply ramp fell from 1.43 V to 0.85 V (CI of
+       commit edd29b1, extracted core), now
        at a well selector on the first auxiliary boost, and rows of the project's own fail above
        0.4 V (design failure note on the well forward bias).
      - own rows startup_well_forward and steady_well_forward (open)

@@ -3,8 +3,9 @@
 ## What was seen
 
 With the step capped at 0.3 ns instead of 0.1 ns, the steady bench at tt stopped with "timestep too
-small" 2.47 us into its run, and the start-up bench at ss_cold 4.07 us into its run. Both had passed
-at 0.3 ns on an earlier circuit.
+small" 2.47 us into its run, and the start-up bench at ss_cold 4.07 us into its run (`signoff sim
+signoff/boostpump.toml steady --corner tt --at range_sel=1` and the start-up bench at ss_cold, on the
+extracted core of commit 494b213). Both had passed at 0.3 ns on an earlier circuit.
 
 ## Cause
 
