@@ -9,7 +9,7 @@ CONFIG := signoff/boostpump.toml
 VVP := build/rtl/controller.vvp
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 
-.PHONY: all rtl test test-python test-logic test-cosim layout layout-files rules crossings startup steady openloop trim logic ci clean
+.PHONY: all rtl test test-python test-logic test-cosim layout layout-files rules crossings datasheet startup steady openloop trim model logic flow ci clean
 
 all: rtl
 
@@ -26,9 +26,10 @@ test: test-python test-logic test-cosim
 test-python: build/tests/cases/raw_kit_bin.raw
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test-logic: build/tests/controller_tb.vvp build/tests/controller_reset_tb.vvp
+test-logic: build/tests/controller_tb.vvp build/tests/controller_reset_tb.vvp build/tests/logic_model_tb.vvp
 	vvp -n build/tests/controller_tb.vvp
 	vvp -n build/tests/controller_reset_tb.vvp
+	vvp -n build/tests/logic_model_tb.vvp
 
 # kit raw and listing files for the measurement tests
 build/tests/cases/raw_kit_bin.raw: tests/cases/raw_kit_deck.cir tests/cases/raw_kit_generate.sh
@@ -40,6 +41,10 @@ test-cosim: rtl
 build/tests/%.vvp: tests/%.sv rtl/controller.sv
 	mkdir -p build/tests
 	iverilog -g2012 -Wall -o $@ rtl/controller.sv $<
+
+build/tests/logic_model_tb.vvp: tests/logic_model_tb.sv rtl/controller.sv model/boostpump_model.sv
+	mkdir -p build/tests
+	iverilog -g2012 -Wall -o $@ rtl/controller.sv model/boostpump_model.sv $<
 
 # drawn pump core and the own LU.b and wide-line spacing measurements
 layout: build/gds/pump_core.gds
@@ -68,8 +73,15 @@ CROSSINGS := ss_hot,ff_cold_low,ss_res_bcs_cap_wcs,ff_res_wcs_cap_bcs
 crossings: rtl
 	signoff sim signoff/crossings.toml core openloop trim --corner $(CROSSINGS)
 
+# datasheet plots and results table from the last whole sign-off run, named by RUN
+RUN ?= the last sign-off run
+datasheet:
+	python3 tools/datasheet_plots.py build/signoff/boostpump/spec doc
+	python3 tools/datasheet_table.py build/signoff/boostpump/spec/values.csv "$(RUN)" \
+	  signoff/boostpump.limits.toml signoff/boostpump.toml > doc/datasheet_results.rst
+
 # one bench at one corner while designing
-startup steady openloop trim logic: rtl
+startup steady openloop trim model logic flow: rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 ci:

@@ -6,10 +6,12 @@ import subprocess
 import sys
 from collections import namedtuple
 
+import numpy as np
+
 ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
-from tools import backflow, pumpbench, trim_search, waveform  # noqa: E402
+from tools import backflow, model_params, pumpbench, trim_search, waveform  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
@@ -153,6 +155,27 @@ def trim_die(run):
     return trim_search.run_trim(run.header, run.netlist, run.range_sel, folder, vref=run.vref)
 
 
+def model_lines(run, trim, figures):
+    """Model at the same corner, range and code, from the same preset, against the transistors."""
+    folder = os.path.join(run.folder, "model")
+    packets, _ = model_params.measure_packets(
+        run.header, run.netlist, ROOT, os.path.join(folder, "blocks"),
+        model_params.steady_levels(run.target), run.vdd, run.vddd)
+    params = model_params.parameters(packets, trim, run.vref)
+    t, vout, decision, supply = model_params.run_model(
+        ROOT, folder, params, run.vdd, run.vref, run.range_sel, trim.code, run.target + LEAD_DROOP,
+        T_ENABLE, T_STOP)
+    model = pumpbench.regulation(t, vout, decision, 1.0, run.target, T_WINDOW, t[-1])
+    difference = model["mean_v"] - figures["mean_v"]
+    charge = np.interp([model["start"], model["end"]], t, supply)
+    power = (charge[1] - charge[0]) / (model["end"] - model["start"]) * run.vdd
+    lines = [_figure("model_diff_mv", abs(difference) * 1e3), _figure("model_mean_v", model["mean_v"]),
+             _figure("model_ripple_mv", model["ripple_mv"]), _figure("model_power_uw", power * 1e6),
+             f"# model mean less the transistors' mean: {difference * 1e3:+.2f} mV",
+             "# model power: pump, phase drivers and interface buffers, without the comparator"]
+    return lines + model_params.parameter_lines(params, packets, run.range_sel)
+
+
 def main():
     run = run_settings()
     vdd = run.vdd
@@ -181,6 +204,9 @@ def main():
 
     # stress from the main pump's start to the end
     lines += pumpbench.stress_lines(raw, devices, T_WINDOW, end)
+
+    # model against the transistors
+    lines += model_lines(run, trim, figures)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines.append(_figure("cpu_s", usage.ru_utime + usage.ru_stime))
     print("\n".join(lines))
