@@ -44,7 +44,7 @@ xg2b a3 a1 h2b vdd vss pd_nand
 xg1b b4 phb g1b vdd vss pd_nand
 xg2a b3 b1 h2a vdd vss pd_nand
 
-* C1 plate buffers, a taper of four to a 4 pF plate at k=1
+* C1 plate buffers, a taper of four to the 6 pF plate at k=1
 xp1a1 g1a p1a1 vdd vss pd_inv wp={max(2u*k,0.3u)} wn={max(1u*k,0.15u)}
 xp1a2 p1a1 p1a2 vdd vss pd_inv wp={max(8u*k,0.3u)} wn={max(4u*k,0.15u)}
 xp1a3 p1a2 pl1a vdd vss pd_inv wp={32u*k} wn={16u*k}
@@ -52,7 +52,7 @@ xp1b1 g1b p1b1 vdd vss pd_inv wp={max(2u*k,0.3u)} wn={max(1u*k,0.15u)}
 xp1b2 p1b1 p1b2 vdd vss pd_inv wp={max(8u*k,0.3u)} wn={max(4u*k,0.15u)}
 xp1b3 p1b2 pl1b vdd vss pd_inv wp={32u*k} wn={16u*k}
 
-* C2 plate buffers, a taper of four to a 2 pF plate at k=1
+* C2 plate buffers, a taper of four to the 2.4 pF plate at k=1
 * The last stage is as wide as the C1 one's half, although its plate is half
 * the size, because it carries the output transfer while the plate is high.
 xp2a1 h2a p2a1 vdd vss pd_inv wp={max(4u*k,0.3u)} wn={max(2u*k,0.15u)}
