@@ -43,7 +43,8 @@ def main():
         settle = t[-1] - T_ENABLE
         lines.append(f"# {error}; settle_us is the run length after enable")
 
-    lines = [_figure("settle_us", settle * 1e6), _figure("code", trim.code)] + lines
+    lines = [_figure("settle_us", settle * 1e6), _figure("code", trim.code),
+             _figure("model_threshold_v", model_params.model_threshold(params, trim.code, run.vref))] + lines
     lines += model_params.parameter_lines(params, packets, run.range_sel)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines.append(_figure("cpu_s", usage.ru_utime + usage.ru_stime))

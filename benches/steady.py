@@ -172,7 +172,8 @@ def model_lines(run, trim, figures):
     lines = [_figure("model_diff_mv", abs(difference) * 1e3), _figure("model_mean_v", model["mean_v"]),
              _figure("model_ripple_mv", model["ripple_mv"]), _figure("model_power_uw", power * 1e6),
              f"# model mean less the transistors' mean: {difference * 1e3:+.2f} mV",
-             "# model power: pump, phase drivers and interface buffers, without the comparator"]
+             _figure("model_threshold_v", model_params.model_threshold(params, trim.code, run.vref)),
+             "# model power: pump and phase drivers on VDD, without the comparator and the controller's buffers"]
     return lines + model_params.parameter_lines(params, packets, run.range_sel)
 
 

@@ -34,7 +34,7 @@ that is not built yet points at its open item in ``signoff/pending``.
      - high
      - Half-rate pumping in the 2.0 V range and C2 of 2 pF. A second decision per cycle is not allowed
        by the specification.
-     - steady ripple at ff_hot, range 0; settling row (the model, not built yet)
+     - steady ripple at ff_hot, range 0; settling at every corner (model bench)
    * - Stage-1 nodes fell to about 0.4 V after a large transfer, 3.4 V below the switch wells.
      - high
      - C1 is twice C2, and the wells of the stage-2 input switches follow the auxiliary N2 instead of
@@ -136,3 +136,59 @@ that is not built yet points at its open item in ``signoff/pending``.
      - The cap stays at 0.1 ns (design failure note on the step cap).
      - every whole-circuit bench
 
+
+Review of the model and the controller flow
+-------------------------------------------
+
+The real-number model, its parameter measurement, the model and logic benches and the controller's
+flow were then reviewed by reading them and working concrete cases through them, with the model run
+in Icarus and OpenSTA run on a routed controller, and no new ngspice run. Each finding below was
+shown with its case, and each was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 38 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Packets of 2.83, 2.73, 2.66, 2.21, -0.01 and +0.02 pC at 0.4 to 2.8 V put the open-loop
+       output at 2.598 V and gave the 2.8 V level an output resistance of -252 kOhm, with no error.
+       The model then moved 50 pC in one transfer near 2.21 V and the output reached 3.21 V.
+     - medium
+     - A packet whose sign disagrees with the open-loop output stops the measurement, and the model
+       stops on a resistance that is not positive.
+     - test_model_params (the record above); model and steady benches at every corner
+   * - The constraints gave dec 4.0 ns after the clock edge, but the comparator took up to 3.9 ns
+       from its clock and the routed block 0.8 ns from clk to cmp_clk at the slow corner.
+     - low
+     - dec gets 5.0 ns. The worst setup slack moved from 1.338 ns to 0.865 ns, now on the dec path.
+     - flow setup slack at the slow and fast corners
+   * - The steady bench printed the threshold predicted at 27 C and 1.2 V beside the in-circuit
+       one, not the model's threshold at the corner, so the comparison looked 13 mV off where the
+       model was 6 mV off.
+     - low
+     - The steady and model benches print model_threshold_v.
+     - steady bench output at every corner
+   * - A comment claimed that the model's power counts the controller's buffers, which the block run
+       supplies from VDDD and the measurement leaves out.
+     - low
+     - The comment now says what the figure holds.
+     - steady bench output
+   * - The model bench runs the same block simulation in both ranges of a corner, and the steady
+       bench runs its own again.
+     - low
+     - Kept. Benches share no results and write no cache. The divider and comparator were taken out of
+       the block run, which halved its cost (163 CPU s per model run at tt).
+     - CPU time of each bench, printed by ``.ci/run``
+
+Cases worked with no fault: the model's start-up against the transistors (1.43 and 1.83 us against
+1.48 and 1.90 us at tt), the half-rate packets of the 2.0 V range against the full-rate table (within
+-1 to +7 %, moving the model's mean by at most 4.5 mV), the trim code's sign and step against the
+divider (within 2.1 mV over every code, exact at the die's code), the transfer windows and the split
+of the supply charge into a charge per transfer and a standing current, the failure paths of the
+model bench (a run that stops early, a missing trace, an output that never settles), the flow's
+treatment of both clock edges and of the reset, and the 5 % derate. The planted small C2 was checked
+in the model alone with every packet cut to a fifth: the 2.6 V range never settles and the 2.0 V
+range settles in 8.4 us, so the fault is caught by the 2.6 V range.

@@ -15,10 +15,12 @@ set_load 0.02 [all_outputs]
 
 # Constrain the inputs
 # dec answers cmp_clk, which rises on the same clock edge, and is sampled on the next falling
-# edge. Of that half period, 4 ns go to the cmp_clk output, the comparator and the buffers, and
-# 2.25 ns stay inside the block. en and range_sel take the same budget. The minimum covers one
-# input buffer.
-set_input_delay -clock clk -max 4.0 [get_ports {en range_sel dec}]
+# edge. The comparator takes up to 3.9 ns from its clock to dec in the whole-circuit runs, and
+# the routed block up to 0.8 ns from clk to the cmp_clk pin at the slow corner, so dec gets
+# 5.0 ns and 1.25 ns stay inside the block. en and range_sel are synchronised and get 4.0 ns.
+# The minimum covers one input buffer.
+set_input_delay -clock clk -max 5.0 [get_ports dec]
+set_input_delay -clock clk -max 4.0 [get_ports {en range_sel}]
 set_input_delay -clock clk -min 0.3 [get_ports {en range_sel dec}]
 
 # Constrain the outputs

@@ -77,6 +77,7 @@ module boostpump_model #(
     for (int i = 0; i < levels; i++) begin
       level[i]      = list_item(LEVELS_V, i);
       resistance[i] = list_item(OUTPUT_RESISTANCE_OHM, i);
+      if (resistance[i] <= 0.0) $fatal(1, "OUTPUT_RESISTANCE_OHM must be positive");
     end
     for (int i = 1; i < levels; i++)
       if (level[i] <= level[i-1]) $fatal(1, "LEVELS_V must rise");

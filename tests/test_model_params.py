@@ -143,6 +143,12 @@ class OpenLoopTest(unittest.TestCase):
         self.assertAlmostEqual(open_loop, 3.0, places=9)
         self.assertEqual(kept, (1.0, 2.0))
 
+    def test_packet_above_the_open_loop_output_fails(self):
+        levels = (0.4, 1.2, 1.8, 2.2, 2.6, 2.8)
+        charges = (2.83e-12, 2.73e-12, 2.66e-12, 2.21e-12, -0.01e-12, 0.02e-12)
+        with self.assertRaises(model_params.ModelError):
+            model_params.open_loop_and_resistance(levels, charges)
+
     def test_levels_out_of_order_fail(self):
         with self.assertRaises(model_params.ModelError):
             model_params.open_loop_and_resistance((2.0, 1.0, 3.0), (2e-12, 3e-12, 1e-12))
@@ -166,6 +172,12 @@ class DividerTest(unittest.TestCase):
         ratio = model_params.model_ratio(0.25, step, 3)
         self.assertAlmostEqual((0.6 + offset) / ratio, 2.45, places=9)
         self.assertAlmostEqual(offset, 2.45 * 0.25 / 1.03 - 0.6, places=9)
+
+    def test_model_threshold_follows_the_code(self):
+        params = model_params.Parameters(3.3, (1.0, 2.0), (1e4, 1e4), 0.0, 0.0, 0.25, 0.01, 0.005)
+        self.assertAlmostEqual(model_params.model_threshold(params, 0, 0.6), 0.605 / 0.25, places=9)
+        self.assertAlmostEqual(model_params.model_threshold(params, 3, 0.6), 0.605 * 1.03 / 0.25, places=9)
+        self.assertAlmostEqual(model_params.model_threshold(params, -3, 0.6), 0.605 * 0.97 / 0.25, places=9)
 
     def test_missing_code_zero_fails(self):
         with self.assertRaises(model_params.ModelError):

@@ -212,6 +212,10 @@ def open_loop_and_resistance(levels, charges, rate=TRANSFER_RATE):
         open_loop = v2 + q2 * (v2 - v1) / (q1 - q2)
     kept = [(level, (open_loop - level) / (rate * charge)) for level, charge in zip(levels, charges)
             if abs(open_loop - level) > OPEN_LOOP_GUARD]
+    for level, resistance in kept:
+        if resistance <= 0:
+            raise ModelError(f"the packet at {level:g} V has the wrong sign for an open-loop output of "
+                             f"{open_loop:.3f} V")
     if len(kept) < 2:
         raise ModelError(f"fewer than two levels away from the open-loop output {open_loop:.3f} V")
     return open_loop, tuple(level for level, _ in kept), tuple(resistance for _, resistance in kept)
@@ -232,6 +236,11 @@ def model_ratio(ratio, step, code):
 def comparator_offset(threshold, ratio, step, code, vref):
     """Offset that puts the model's threshold on the measured one at the die's code."""
     return threshold * model_ratio(ratio, step, code) - vref
+
+
+def model_threshold(params, code, vref):
+    """Output at which the model's comparator turns at the die's code."""
+    return (vref + params.offset) / model_ratio(params.ratio, params.trim_step, code)
 
 
 def parameters(packets, trim, vref):

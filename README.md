@@ -87,8 +87,10 @@ plate to its C1 plate, `tests/faults/plate_short.patch`) is caught by LVS.
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with the kit's OSDI models,
-Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with NumPy, and
-`signoff`, the project's sign-off command. The last line that `signoff run` prints is its verdict,
+Icarus Verilog 13, KLayout with its Python module (`$PYTHON_EXE`), OpenROAD-flow-scripts under
+`$FLOW_HOME` with the ihp-sg13g2 platform, Python 3 with NumPy and Matplotlib (Debian's
+python3-numpy and python3-matplotlib, which `.ci/run` installs), and `signoff`, the project's
+sign-off command. The last line that `signoff run` prints is its verdict,
 and only SIGNOFF PASS is signed off.
 
 Run the start-up bench at the typical corner:
@@ -112,6 +114,17 @@ make layout
 make rules
 ```
 
+Run the real-number model from 0 V with parameters from block simulations at one corner, and the
+controller through the stock OpenROAD flow:
+
+```
+make model CORNER=ss_cold
+make flow
+```
+
+After a whole sign-off run, `make datasheet RUN="..."` draws the datasheet's plots and writes its
+results table (`doc/datasheet_results.rst`) from that run, named by RUN.
+
 `make layout` also writes the well junctions of the drawn core and stops if they differ from
 `circuit/pump_core_loads.sp`. After a change to `layout/pump_core.py`, `make layout-files` writes
 that file and `doc/layout.png` again. `make crossings` runs the shortest benches at the crossings
@@ -128,8 +141,10 @@ draws the core and measures its rules, runs `signoff run` on `signoff/pump_core.
 | circuit/ | hand-written SPICE, one block a file (pump_core, phase_driver, divider, comparator), the top level boostpump, the core's junctions (written by the layout script) and the controller's co-simulation block |
 | layout/ | the klayout.db script that draws pump_core |
 | rtl/ | the controller and its co-simulation wrapper |
+| model/ | the real-number SystemVerilog model of the pump and its regulation, and its testbench |
+| flow/ | the controller's OpenROAD flow settings, constraints and timing script |
 | benches/ | the benches that signoff runs |
-| tools/ | measurement code, the trim search, the divider generator, the layout rule script and the CI time report |
+| tools/ | measurement code, the trim search, the model's parameter measurement, the divider generator, the layout rule script, the datasheet's plots and table, and the CI time report |
 | tests/ | tests of the measurement code and the controller benches; inputs in tests/cases/; planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the list of open items |
-| doc/ | the design review table, the crossing runs, the CI cost note and one note for each design failure |
+| doc/ | the datasheet, the design review table, the crossing runs, the CI cost note and one note for each design failure |
