@@ -47,5 +47,25 @@ class BenchTimesTest(unittest.TestCase):
                 ci_times.run_cpu(os.path.join(spec, "empty"))
 
 
+class FaultTimesTest(unittest.TestCase):
+    def test_reruns_at_any_depth(self):
+        print("fault reruns summed at any depth, untimed runs counted apart")
+        with tempfile.TemporaryDirectory() as faults:
+            write(os.path.join(faults, "small_cap", "spec", "model", "tt_1"), "command.log", "cpu_s = 150.0\n")
+            write(os.path.join(faults, "small_cap", "spec", "model", "ss_1"), "command.log", "cpu_s = 250.0\n")
+            write(os.path.join(faults, "plate_short", "lvs"), "run.log", "netgen done\n")
+            totals = ci_times.fault_times(faults)
+        self.assertEqual(totals["small_cap"], (400.0, 2, 0))
+        self.assertEqual(totals["plate_short"], (0.0, 0, 1))
+
+    def test_garbled_fault_time_fails(self):
+        with tempfile.TemporaryDirectory() as faults:
+            write(os.path.join(faults, "swap", "spec", "openloop", "tt"), "run.log", "cpu_s = ??\n")
+            with self.assertRaises(ci_times.TimeError):
+                ci_times.fault_times(faults)
+            with self.assertRaises(ci_times.TimeError):
+                ci_times.fault_times(os.path.join(faults, "none"))
+
+
 if __name__ == "__main__":
     unittest.main()

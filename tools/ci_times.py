@@ -55,15 +55,50 @@ def bench_times(spec_folder):
     return totals
 
 
+def fault_times(faults_folder):
+    """CPU seconds, timed runs and untimed runs of each planted fault's reruns.
+
+    A fault's rows are rerun in its own folder, at any depth. A run folder there
+    without a CPU time (a layout fault caught by LVS, say) is counted apart,
+    because not every check of a fault is a bench.
+    """
+    if not os.path.isdir(faults_folder):
+        raise TimeError(f"{faults_folder} is not a folder")
+    totals = {}
+    for fault in sorted(os.listdir(faults_folder)):
+        top = os.path.join(faults_folder, fault)
+        if not os.path.isdir(top):
+            continue
+        seconds, timed, untimed = 0.0, 0, 0
+        for folder, _, files in os.walk(top):
+            if not any(name in files for name in LOGS):
+                continue
+            try:
+                seconds += run_cpu(folder)
+                timed += 1
+            except TimeError as problem:
+                if "garbled" in str(problem):
+                    raise
+                untimed += 1
+        totals[fault] = (seconds, timed, untimed)
+    return totals
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the CPU time of each bench of sign-off runs.")
     parser.add_argument("spec_folders", nargs="+", help="build/signoff/NAME/spec folders")
+    parser.add_argument("--faults", action="append", default=[], help="build/signoff/NAME/faults folders")
     args = parser.parse_args(argv)
     grand = 0.0
     try:
         for folder in args.spec_folders:
             for bench, (seconds, runs) in bench_times(folder).items():
                 print(f"{folder}: {bench}: {seconds:.0f} CPU s over {runs} runs")
+                grand += seconds
+        for folder in args.faults:
+            for fault, (seconds, timed, untimed) in fault_times(folder).items():
+                print(f"{folder}: {fault}: {seconds:.0f} CPU s over {timed} bench runs"
+                      + (f", {untimed} runs without a CPU time" if untimed else ""))
                 grand += seconds
     except TimeError as problem:
         print(f"ci_times: {problem}", file=sys.stderr)

@@ -122,6 +122,10 @@ make model CORNER=ss_cold
 make flow
 ```
 
+The flow script (`flow/run.sh`) takes the controller from synthesis to the routed design and times
+it at the slow and fast corners with a 5 % derate. It does not run the flow's own `make lvs`, which
+fails as installed, so the routed controller has no LVS check here.
+
 After a whole sign-off run, `make datasheet RUN="..."` draws the datasheet's plots and writes its
 results table (`doc/datasheet_results.rst`) from that run, named by RUN.
 
