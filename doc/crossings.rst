@@ -7,8 +7,9 @@ against the opposite resistor and capacitor corners. CI does not run them. You r
 
    make crossings
 
-which runs ``signoff sim signoff/crossings.toml core openloop trim`` at the four crossings below. The
-pump core is the drawn one, extracted, as in the sign-off of the whole pump. The figures below come
+which runs ``signoff sim signoff/crossings.toml core openloop trim`` at the four crossings below.
+The start-up bench, also listed there, is run on its own because it takes about 14 CPU minutes a
+run (see the end of this page). The pump core is the drawn one, extracted, as in the sign-off of the whole pump. The figures below come
 from that command on commit 41fee1f, whose open-loop decks start VOUT at 2.85 V (whole circuit) and
 3.0 V (core alone).
 
@@ -91,8 +92,54 @@ The whole-circuit open-loop output was still rising at the end of each 1.6 us ru
 the settled values. The core alone had settled to within 7 mV, except at ff_res_wcs_cap_bcs, where it
 was still rising by 38 mV.
 
-The whole-circuit start-up bench is not run at the crossings, because it is the longest bench. In
-the review of the landed circuit it stopped with "timestep too small" at one crossing, 4.4 us after
-enable. With this circuit and the 0.1 ns step cap, no start-up run has stopped: tt, ss_cold and
-ff_hot in the 2.6 V range and ss_cold in the 2.0 V range while designing.
-That crossing itself has not been rerun, so the case stays open in signoff/pending.
+Start-up at the crossings
+-------------------------
+
+The whole-circuit start-up bench was run once at the four crossings in both ranges with
+``signoff sim signoff/crossings.toml startup`` on commit f29ad08 (extracted core). Seven of the eight
+runs finished and met the error and hv stress limits. The run at ff_cold_low in the 2.0 V range
+stopped with "timestep too small" 2.87 us into its run, after the output had settled, so it gave no
+figure. It is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, 2.0 / 2.6 V range
+     - ss_hot
+     - ff_cold_low
+     - ss_res_bcs_cap_wcs
+     - ff_res_wcs_cap_bcs
+     - Limit
+   * - Settled error
+     - 0.67 / 0.37 %
+     - stopped / 0.57 %
+     - 0.55 / 0.35 %
+     - 0.08 / 0.03 %
+     - at most 3 %
+   * - Settling from enable into 3 %
+     - 1.63 / 2.20 us
+     - stopped / 2.05 us
+     - 1.58 / 2.10 us
+     - 1.33 / 1.68 us
+     - 10 us (model row)
+   * - Largest hv terminal pair
+     - 2.771 / 2.680 V
+     - stopped / 2.760 V
+     - 2.879 / 2.750 V
+     - 3.104 / 3.104 V
+     - at most 3.3 V
+   * - Largest lv terminal pair
+     - 1.240 / 1.240 V
+     - stopped / 1.227 V
+     - 1.238 / 1.238 V
+     - 1.424 / 1.425 V
+     - at most 1.32 V (open)
+   * - Well forward bias after the supply ramp (own row)
+     - 0.745 / 0.745 V
+     - stopped / 0.858 V
+     - 0.779 / 0.779 V
+     - 0.931 / 0.931 V
+     - at most 0.4 V (open)
+
+The lv and well forward-bias figures repeat what the sign-off corners show and stay open for the same
+reasons (design failure notes on lv nodes above their supply and on the well forward bias).
