@@ -15,11 +15,14 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
+from benches import model  # noqa: E402
 from tools import model_params, trim_search  # noqa: E402
 from tools.rawfile import read_raw  # noqa: E402
 
 RANGES = {0: 2.0, 1: 2.6}
 CORNERS = ("tt", "ss_cold", "ff_hot")
+SHOWN = 3.8e-6
+STARTUP_DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "startup.sp")
 WIDTH = 6.4
 HEIGHT = 3.6
 
@@ -39,22 +42,33 @@ def run_folder(spec, bench, corner, range_sel, sample=None):
     return found[0]
 
 
+def startup_enable(deck):
+    """First enable time of the start-up deck, from its t_en1 parameter."""
+    with open(deck) as handle:
+        found = re.search(r"^\.param t_en1=([0-9.]+)u\s*$", handle.read(), re.MULTILINE)
+    if not found:
+        raise PlotError(f"no .param t_en1 in {deck}")
+    return float(found.group(1)) * 1e-6
+
+
 def startup_plot(spec, out):
-    """Output from 0 V at tt, transistors against the model, both ranges."""
+    """Output from 0 V at tt against time from enable, transistors against the model, both ranges."""
     figure, axis = plt.subplots(figsize=(WIDTH, HEIGHT))
     for range_sel, colour in ((0, "tab:blue"), (1, "tab:red")):
         raw = read_raw(os.path.join(run_folder(spec, "startup", "tt", range_sel), "startup.raw"))
-        inside = raw.time <= 4.6e-6
-        axis.plot(raw.time[inside] * 1e6, raw.vector("vout")[inside], color=colour,
+        t = raw.time - startup_enable(STARTUP_DECK)
+        inside = (t >= -0.1e-6) & (t <= SHOWN)
+        axis.plot(t[inside] * 1e6, raw.vector("vout")[inside], color=colour,
                   label=f"{RANGES[range_sel]:.1f} V range, transistors (extracted core)")
         trace = os.path.join(run_folder(spec, "model", "tt", range_sel), "model_vout.txt")
         t, vout, _, _ = model_params.read_trace(trace, 0.0)
-        inside = t <= 4.6e-6
+        t = t - model.T_ENABLE
+        inside = (t >= -0.1e-6) & (t <= SHOWN)
         axis.plot(t[inside] * 1e6, vout[inside], color=colour, linestyle="--",
                   label=f"{RANGES[range_sel]:.1f} V range, model")
         for edge in (0.97, 1.03):
             axis.axhline(RANGES[range_sel] * edge, color=colour, linewidth=0.5, linestyle=":")
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel("time from enable (us)")
     axis.set_ylabel("VOUT (V)")
     axis.set_title("Start-up from 0 V into 50 pF and 10 uA, tt")
     axis.legend(fontsize=7, loc="lower right")

@@ -29,19 +29,23 @@ phases from an 80 MHz clock.
 
 ## Results
 
-The extracted figures come from one `.ci/run` on a clean clone of commit edd29b1 on this machine
-(8 cores, 1,321 s in all): the whole-circuit benches of `signoff run signoff/boostpump.toml`, which
-simulate the drawn pump core from its extracted netlist, and `signoff run signoff/pump_core.toml`
-for the core alone. The schematic figures come from `signoff sim signoff/boostpump.toml startup
-steady openloop --schematic` and `signoff sim signoff/pump_core.toml openloop --schematic` on the
-same commit, with the same junctions but no wiring capacitance in the core. Limits are the
+The datasheet (doc/datasheet.rst) lists every row of the specification at every corner, with its
+limit and the run that made it. The extracted and model figures below come from one `.ci/run` on a
+clean clone of commit baff186 on this machine (8 cores, 2,563 s in all): the benches of `signoff run
+signoff/boostpump.toml`, whose whole-circuit benches simulate the drawn pump core from its extracted
+netlist, and `signoff run signoff/pump_core.toml` for the core alone. The schematic figures come from
+`signoff sim signoff/boostpump.toml startup steady openloop --schematic` and `signoff sim
+signoff/pump_core.toml openloop --schematic` on commit edd29b1, with the same junctions but no
+wiring capacitance in the core. No block circuit has changed since that commit. Limits are the
 specification's; rows marked "own" are the project's own.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
 | Start-up error 3.5 to 4.0 us after enable, 2.0 / 2.6 V range, extracted | 0.17 / 0.08 % | 0.99 / 0.87 % | 0.06 / 0.41 % | at most 3 % |
 | same, schematic | 0.32 / 0.23 % | 1.04 / 0.82 % | 0.06 / 0.39 % | at most 3 % |
-| Settling into 3 % from enable, 2.0 / 2.6 V range, extracted (printed) | 1.48 / 1.90 us | 1.83 / 2.50 us | 1.28 / 1.45 us | model row, at most 10 us |
+| Settling into 3 % from enable, 2.0 / 2.6 V range, model | 1.43 / 1.83 us | 1.81 / 2.43 us | 1.13 / 1.41 us | at most 10 us |
+| same, transistors with the extracted core (printed) | 1.48 / 1.90 us | 1.83 / 2.50 us | 1.28 / 1.45 us | |
+| Model mean less the transistors' mean, steady, 2.0 / 2.6 V range | +5.4 / +6.7 mV | +7.3 / +5.0 mV | -2.3 / +7.2 mV | within 20 mV |
 | Steady error after trim, 2.0 / 2.6 V range, extracted | 0.19 / 0.13 % | 0.92 / 0.79 % | 0.33 / 0.44 % | at most 3 % |
 | same, schematic | 0.13 / 0.02 % | 0.93 / 0.81 % | void run / 0.50 % | at most 3 % |
 | Ripple, 2.0 / 2.6 V range, extracted | 79 / 49 mV | 45 / 48 mV | 108 / 86 mV | at most 160 mV (stretch 100) |
@@ -60,18 +64,23 @@ specification's; rows marked "own" are the project's own.
 | Well forward bias, steady, extracted (own) | 0.35 V | 0.39 V | 0.57 V | at most 0.4 V (open) |
 | Reverse charge at an output switch's own plate edges, extracted (own) | 0.62 % | 0.97 % | 0.42 % | at most 2 % of the packet |
 | Controller reset test, unknown outputs | 0 | | | 0 |
+| Controller bench around the model, failed checks | 0 | | | 0 |
+| Controller flow: route violations, setup / hold slack at slow and fast with 5 % derate | 0, 0.865 / 0.147 ns | | | 0, at least 0 ns |
+| Controller power from the flow | 144 uW | | | reported |
 
-Every whole-circuit run of the CI run finished. In the schematic run the steady bench at ff_hot in
-the 2.0 V range stopped with "timestep too small" during a comparator decision (design failure note
-on the step cap), and the schematic core, which lacks the wiring capacitance of the drawn one, put
-3.314 V across the main stage-2 input switch at ff_hot during start-up. Both are listed in
-`signoff/pending`, with the rows that are not met and the parts of the specification that are not
-built yet (the real-number model, the controller's flow, the planted circuit and logic faults and
-the datasheet).
+Every run of the CI run finished, and the three planted faults of `signoff/boostpump.toml` were
+caught: a precharge that overlaps its plate by the logic bench (466 failed checks), C2 drawn a fifth
+of its area by the settling row (at least 11.9 us at tt in the 2.6 V range) and swapped precharge
+gates by the open-loop row (2.346 to 2.410 V). The layout fault of `signoff/pump_core.toml` was caught
+by LVS. In the schematic run the steady bench at ff_hot in the 2.0 V range stopped with "timestep too
+small" during a comparator decision (design failure note on the step cap), and the schematic core,
+which lacks the wiring capacitance of the drawn one, put 3.314 V across the main stage-2 input switch
+at ff_hot during start-up. Both are listed in `signoff/pending`, with the rows that are not met.
 
-CI prints the CPU time of each bench. In the run above the start-up runs took 602 to 653 CPU s each,
-the steady runs 348 to 375 s, the open-loop runs about 210 s and the trim runs about 20 s, 9,694 CPU s
-in all (CI cost note in doc).
+CI prints the CPU time of each bench and of each fault's reruns. In the run above the start-up runs
+took 791 to 879 CPU s each, the steady runs (with their block run for the model) 609 to 701 s, the
+model runs 141 to 148 s, the open-loop runs 264 to 290 s, the trim runs about 27 s and the flow 94 s,
+16,544 CPU s in all with the faults (CI cost note in doc).
 
 ## Drawn core
 

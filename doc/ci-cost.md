@@ -41,7 +41,28 @@ because its taps carry the trim.
 | open loop of the drawn core alone (signoff/pump_core.toml) | 3 | 78 s |
 | kit cells and logic | 4 | 1 s |
 
-A start-up run cost about 115 CPU s per simulated microsecond with the machine full, against about
+`.ci/run` on a clean clone of commit baff186, with the model, the flow and the three planted faults
+of the whole pump added, took 2,563 s and printed 16,544 CPU s in all:
+
+| Bench | Runs | CPU |
+|---|---|---|
+| start-up | 6 | 5,006 s (791 to 879 s a run) |
+| steady, with its block run for the model | 6 | 3,922 s (609 to 701 s a run) |
+| model, trim search and block run | 6 | 861 s (141 to 148 s a run) |
+| open loop | 3 | 829 s |
+| trim | 150 | 4,080 s (about 27 s a run) |
+| flow | 1 | 94 s |
+| open loop of the drawn core alone | 3 | 99 s |
+| kit cells and logic | 4 | 4 s |
+| fault with C2 a fifth of its area (model bench) | 6 | 874 s |
+| fault with swapped precharge gates (open loop) | 3 | 774 s |
+| fault with a precharge over its plate (logic) | 1 | 2 s |
+
+The start-up and trim runs, whose decks did not change, cost about a third more than in the run of
+edd29b1. The cause was not measured; the machine ran the new model and block runs beside them. The block run of the model holds the pump core, its phase drivers and the
+controller's interface cells, without the divider and comparator, which halved its cost.
+
+A start-up run of edd29b1 cost about 115 CPU s per simulated microsecond with the machine full, against about
 350 s for the landed circuit in its CI run.
 
 ## What was changed
