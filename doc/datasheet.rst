@@ -139,9 +139,14 @@ benches do.
    * - COMPARATOR_OFFSET
      - offset that puts the threshold on the measured one at the die's code
      - clocked threshold search of divider and comparator at the corner
-   * - LOAD_CAPACITANCE, LOAD_CURRENT
-     - the load
-     - the chip's own
+   * - DECISION_DELAY_NS
+     - comparator clock to decision (3.5 ns); any value under 18 ns gives the same decisions
+     - comparator in the whole-circuit runs
+   * - OUTPUT_CAPACITANCE, LOAD_CAPACITANCE, LOAD_CURRENT
+     - the VOUT bus (0.5 pF) and the load
+     - the estimated bus, and the chip's own load
+
+The defaults are the typical corner's, from the model bench at tt.
 
 R_out is largest at low output, where the output switches have the least gate drive (25.3 kOhm at
 0.4 V against 11.9 kOhm at 2.6 V at the typical corner, model bench of the CI run of commit

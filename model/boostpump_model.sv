@@ -5,23 +5,26 @@
 //   OPEN_LOOP_V, LEVELS_V, OUTPUT_RESISTANCE_OHM, LOSS_CHARGE and STANDING_CURRENT from the pump core
 //   with its phase drivers and controller, the output held at each level;
 //   TAP_RATIO_2V0, TAP_RATIO_2V6 and TRIM_STEP from the divider's operating point;
-//   COMPARATOR_OFFSET from the comparator's clocked threshold search.
-// Load values belong to the chip's simulation (10 uA into 50 pF in the benches).
+//   COMPARATOR_OFFSET from the comparator's clocked threshold search;
+//   DECISION_DELAY_NS from the comparator in the whole-circuit runs.
+// The defaults are those of the typical corner, from the model bench at tt.
+// OUTPUT_CAPACITANCE is the estimated VOUT bus, and the load belongs to the chip's simulation
+// (10 uA into 50 pF in the benches).
 module boostpump_model #(
     parameter real   VDD                   = 1.2,
     parameter real   VREF                  = 0.6,
-    parameter real   OPEN_LOOP_V           = 3.3,
-    parameter string LEVELS_V              = "0.4 1.2 1.8 2.2 2.6 2.9",
-    parameter string OUTPUT_RESISTANCE_OHM = "24e3 20e3 15e3 13e3 12e3 12e3",
+    parameter real   OPEN_LOOP_V           = 3.2645,
+    parameter string LEVELS_V              = "0.4 1.2 1.8 2.2 2.6 2.8",
+    parameter string OUTPUT_RESISTANCE_OHM = "25.28e3 18.88e3 13.78e3 12.04e3 11.91e3 11.91e3",
     parameter real   TRANSFER_RATE         = 40e6,
-    parameter real   LOSS_CHARGE           = 1.5e-12,
-    parameter real   STANDING_CURRENT      = 10e-6,
+    parameter real   LOSS_CHARGE           = 1.452e-12,
+    parameter real   STANDING_CURRENT      = 5.04e-6,
     parameter real   OUTPUT_CAPACITANCE    = 0.5e-12,
-    parameter real   TAP_RATIO_2V0         = 0.30303,
-    parameter real   TAP_RATIO_2V6         = 0.23243,
-    parameter real   TRIM_STEP             = 0.01,
-    parameter real   COMPARATOR_OFFSET     = 0.0,
-    parameter real   DECISION_DELAY_NS     = 2.0,
+    parameter real   TAP_RATIO_2V0         = 0.303131,
+    parameter real   TAP_RATIO_2V6         = 0.232400,
+    parameter real   TRIM_STEP             = 0.0101,
+    parameter real   COMPARATOR_OFFSET     = 0.81e-3,
+    parameter real   DECISION_DELAY_NS     = 3.5,
     parameter real   LOAD_CAPACITANCE      = 50e-12,
     parameter real   LOAD_CURRENT          = 10e-6,
     parameter real   VOUT_START            = 0.0
