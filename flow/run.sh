@@ -28,7 +28,7 @@ for stage in synth floorplan place cts route finish; do
 done
 
 # Ask the flow for its folders and libraries
-"${flow[@]}" print-RESULTS_DIR print-LOG_DIR print-PLATFORM_DIR print-SDC_FILE \
+"${flow[@]}" print-RESULTS_DIR print-LOG_DIR print-SDC_FILE \
   print-SLOW_LIB_FILES print-FAST_LIB_FILES print-TYP_LIB_FILES > "$work/vars.log"
 setting() {
   local value
@@ -38,7 +38,6 @@ setting() {
 }
 results=$(setting RESULTS_DIR)
 logs=$(setting LOG_DIR)
-platform=$(setting PLATFORM_DIR)
 sdc=$(setting SDC_FILE)
 for file in "$results/6_final.odb" "$logs/5_2_route.log" "$logs/5_2_route.json"; do
   [[ -s $file ]] || { echo "flow: $file is missing" >&2; exit 1; }
@@ -62,7 +61,7 @@ for corner in slow fast typ; do
   echo "flow: timing at the $corner corner" >&2
   libraries=$(setting "${corner^^}_LIB_FILES")
   log="$work/timing_$corner.log"
-  if ! RESULTS_DIR="$results" SDC_FILE="$sdc" PLATFORM_DIR="$platform" TIMING_CORNER="$corner" \
+  if ! RESULTS_DIR="$results" SDC_FILE="$sdc" TIMING_CORNER="$corner" \
       TIMING_LIBS="$libraries" openroad -no_init -no_splash -exit "$project/flow/signoff_timing.tcl" > "$log" 2>&1; then
     tail -n 20 "$log" >&2
     echo "flow: timing at the $corner corner failed, log in $log" >&2

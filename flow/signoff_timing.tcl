@@ -1,7 +1,7 @@
 # Timing and power of the routed controller
 
 # Check the settings from run.sh
-foreach name {RESULTS_DIR SDC_FILE PLATFORM_DIR TIMING_CORNER TIMING_LIBS} {
+foreach name {RESULTS_DIR SDC_FILE TIMING_CORNER TIMING_LIBS} {
   if { ![info exists ::env($name)] || $::env($name) == "" } {
     error "$name is not set"
   }
@@ -19,13 +19,10 @@ set_propagated_clock [all_clocks]
 
 # Annotate the extracted parasitics
 # The SDC is read first, because a load set after read_spef is timed wrongly.
-if { [file exists $results/6_final.spef] } {
-  read_spef $results/6_final.spef
-} else {
-  puts stderr "signoff_timing: no SPEF, estimating parasitics from the placement"
-  source $::env(PLATFORM_DIR)/setRC.tcl
-  estimate_parasitics -placement
+if { ![file exists $results/6_final.spef] } {
+  error "no $results/6_final.spef from the flow"
 }
+read_spef $results/6_final.spef
 
 # Apply the derates
 set_timing_derate -early 0.95
