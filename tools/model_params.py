@@ -11,6 +11,9 @@ from tools import trim_search, waveform
 from tools.rawfile import read_raw
 
 TRANSFER_RATE = 40e6
+
+# Each level holds four cycles, one of them skipped. The first level ends at 475 ns so that,
+# with the pattern controller's start, every level's skip falls among its measured transfers.
 LEVEL_TIME = 200e-9
 FIRST_LEVEL_END = 475e-9
 SETTLE_TRANSFERS = 2
