@@ -98,8 +98,10 @@ Start-up at the crossings
 The whole-circuit start-up bench was run once at the four crossings in both ranges with
 ``signoff sim signoff/crossings.toml startup`` on commit f29ad08 (extracted core). Seven of the eight
 runs finished and met the error and hv stress limits. The run at ff_cold_low in the 2.0 V range
-stopped with "timestep too small" 2.87 us into its run, after the output had settled, so it gave no
-figure. It is listed in signoff/pending.
+stopped with "timestep too small" 2.87 us into its run, after the output had settled, and stopped at
+the same point when run again. With reltol 1e-4 instead of 5e-4 the same deck ran through on commit
+34e0f4c: error 0.40 %, settling 1.53 us, hv stress 2.760 V, lv stress 1.228 V and well forward bias
+0.858 V (design failure note on the step cap). The table gives that run in place of the stopped one.
 
 .. list-table::
    :header-rows: 1
@@ -112,31 +114,31 @@ figure. It is listed in signoff/pending.
      - Limit
    * - Settled error
      - 0.67 / 0.37 %
-     - stopped / 0.57 %
+     - 0.40 / 0.57 %
      - 0.55 / 0.35 %
      - 0.08 / 0.03 %
      - at most 3 %
    * - Settling from enable into 3 %
      - 1.63 / 2.20 us
-     - stopped / 2.05 us
+     - 1.53 / 2.05 us
      - 1.58 / 2.10 us
      - 1.33 / 1.68 us
      - 10 us (model row)
    * - Largest hv terminal pair
      - 2.771 / 2.680 V
-     - stopped / 2.760 V
+     - 2.760 / 2.760 V
      - 2.879 / 2.750 V
      - 3.104 / 3.104 V
      - at most 3.3 V
    * - Largest lv terminal pair
      - 1.240 / 1.240 V
-     - stopped / 1.227 V
+     - 1.228 / 1.227 V
      - 1.238 / 1.238 V
      - 1.424 / 1.425 V
      - at most 1.32 V (open)
    * - Well forward bias after the supply ramp (own row)
      - 0.745 / 0.745 V
-     - stopped / 0.858 V
+     - 0.858 / 0.858 V
      - 0.779 / 0.779 V
      - 0.931 / 0.931 V
      - at most 0.4 V (open)

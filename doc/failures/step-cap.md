@@ -22,6 +22,21 @@ The cap stays at 0.1 ns. The CI cost note in doc has the cost of each setting tr
 Outside CI, the steady bench on the schematic core at ff_hot in the 2.0 V range (`signoff sim
 signoff/boostpump.toml startup steady openloop --schematic`, commit edd29b1) stopped the same way
 0.62 us into its run, again with the comparator latch moving by up to 0.6 V between time points. The
-same deck cut to 0.8 us ran through, so the stop depends on the time-step history and could not be
-reproduced to test a remedy. CI of the same commit, on the extracted core, had no stop. The case
-stays open in signoff/pending.
+same deck cut to 0.8 us ran through, so the stop depends on the time-step history. CI of the same
+commit, on the extracted core, had no stop. The start-up bench at the ff_cold_low crossing in the 2.0
+V range stopped the same way 2.87 us into its run (doc/crossings.rst).
+
+Both stops were run three ways on commit 34e0f4c with `signoff sim`, from scratch configurations
+(not committed) holding copies of the two benches with one setting changed:
+
+| Run | As in CI | reltol 1e-4 | Step cap 0.05 ns |
+|---|---|---|---|
+| steady, schematic core, ff_hot, 2.0 V range | stopped again | error 0.33 %, hv 2.805 V | error 0.33 %, hv 2.806 V |
+| start-up, extracted core, ff_cold_low, 2.0 V range | stopped again at 2.865 us | error 0.40 %, hv 2.760 V | error 0.41 %, hv 2.761 V |
+
+The stops repeat exactly with the CI settings, and either tighter setting runs through with the
+error, ripple and hv stress met. The lv stress and well forward bias miss there as in the sign-off
+runs (1.42 V and 0.65 V in the steady run, 0.86 V of forward bias in the start-up run), and are
+open for the reasons in their own notes. The CI benches keep reltol 5e-4 and the 0.1 ns cap, because neither stop occurs at the
+sign-off corners and the tighter settings cost more: the two start-up runs took 979 and 948 CPU s, against
+791 to 879 s for the start-up runs of the CI run of commit baff186. The case stays listed in signoff/pending.
