@@ -8,7 +8,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, ROOT)
 
 from benches import steady  # noqa: E402
-from tools import model_params, waveform  # noqa: E402
+from tools import model_params  # noqa: E402
 from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
@@ -25,7 +25,7 @@ def main():
 
     # packets of the pump core with its drivers at held output levels
     print(f"model bench: pump at {len(model_params.MODEL_LEVELS)} output levels", file=sys.stderr)
-    packets, _ = model_params.measure_packets(
+    packets = model_params.measure_packets(
         run.header, run.netlist, ROOT, os.path.join(run.folder, "blocks"), model_params.MODEL_LEVELS,
         run.vdd, run.vddd)
     params = model_params.parameters(packets, trim, run.vref)
@@ -37,11 +37,12 @@ def main():
     # A run that ends outside the band prints its length after enable, a lower bound
     # that fails the row, because the figure must still come out.
     lines = []
-    try:
-        settle = model_params.settle_time(t, vout, run.target, T_ENABLE)
-    except waveform.WaveformError as error:
+    if abs(vout[-1] - run.target) > model_params.SETTLE_BAND * run.target:
         settle = t[-1] - T_ENABLE
-        lines.append(f"# {error}; settle_us is the run length after enable")
+        lines.append(f"# never settled: the run ends at {vout[-1]:.4f} V, outside {run.target:g} V "
+                     f"+- {model_params.SETTLE_BAND:.0%}; settle_us is the run length after enable")
+    else:
+        settle = model_params.settle_time(t, vout, run.target, T_ENABLE)
 
     lines = [_figure("settle_us", settle * 1e6), _figure("code", trim.code),
              _figure("model_threshold_v", model_params.model_threshold(params, trim.code, run.vref))] + lines

@@ -2,7 +2,6 @@
 
 import os
 import resource
-import subprocess
 import sys
 from collections import namedtuple
 
@@ -98,15 +97,7 @@ def deck_text(header, netlist, range_sel, code, vdd, vddd, vref):
 
 
 def simulate(folder, text):
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(trim_search.spiceinit_text())
-    with open(os.path.join(folder, "steady.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, "steady.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "steady.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise pumpbench.BenchError(f"ngspice exited with {status}, see {folder}/steady.log")
+    pumpbench.run_deck(folder, "steady", text)
 
 
 def regulation_figures(raw, vdd, target):
@@ -158,7 +149,7 @@ def trim_die(run):
 def model_lines(run, trim, figures):
     """Model at the same corner, range and code, from the same preset, against the transistors."""
     folder = os.path.join(run.folder, "model")
-    packets, _ = model_params.measure_packets(
+    packets = model_params.measure_packets(
         run.header, run.netlist, ROOT, os.path.join(folder, "blocks"),
         model_params.steady_levels(run.target), run.vdd, run.vddd)
     params = model_params.parameters(packets, trim, run.vref)

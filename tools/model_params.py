@@ -1,13 +1,12 @@
 """Model parameters from block simulations, and model runs in Icarus"""
 
 import os
-import resource
 import subprocess
 from collections import namedtuple
 
 import numpy as np
 
-from tools import trim_search, waveform
+from tools import pumpbench, waveform
 from tools.rawfile import read_raw
 
 TRANSFER_RATE = 40e6
@@ -26,6 +25,7 @@ PATTERN_LEAD = 2
 MODEL_LEVELS = (0.4, 1.2, 1.8, 2.2, 2.6, 2.8)
 TOP_LEVELS = (2.6, 2.8)
 OPEN_LOOP_GUARD = 0.02
+SETTLE_BAND = 0.03
 
 Packets = namedtuple("Packets", "levels charges rest_charges loss_charge standing_current")
 Parameters = namedtuple("Parameters", "open_loop_v levels resistances loss_charge standing_current ratio trim_step offset")
@@ -146,8 +146,8 @@ def transfer_packets(t, plate_a, plate_b, output_current, supply_current, vdd, l
     next one rises, so charge that still flows during a skipped cycle counts with the
     transfer before it. Transfers that straddle a level step, and the first ones of
     each level, are left out. Returns the mean packet of each level, the mean packet
-    after a skipped cycle (NaN where there was none) and the mean supply charge beyond
-    the packets' own (plates, drivers and the auxiliary pump) per transfer.
+    after a skipped cycle (NaN where there was none), and the supply charge beyond the
+    packets' own, split into a charge per transfer and a standing current.
     """
     t = np.asarray(t, dtype=float)
     edges = np.sort(np.concatenate([waveform.crossings(t, plate_a, vdd / 2, "rise"),
@@ -273,29 +273,16 @@ def parameter_lines(params, packets, range_sel):
 
 
 def measure_packets(header, netlist, root, folder, levels, vdd, vddd):
-    """Run the block deck in folder and return the packets and the CPU time."""
+    """Run the block deck in folder and return the packets."""
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(trim_search.spiceinit_text())
     vvp = build_pattern(root, folder)
-    with open(os.path.join(folder, "blocks.sp"), "w") as handle:
-        handle.write(block_deck(header, netlist, root, vvp, levels, vdd, vddd))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(os.path.join(folder, "blocks.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", "blocks.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if status != 0:
-        raise ModelError(f"ngspice exited with {status}, see {folder}/blocks.log")
+    pumpbench.run_deck(folder, "blocks", block_deck(header, netlist, root, vvp, levels, vdd, vddd))
     raw = read_raw(os.path.join(folder, "blocks.raw"))
     end = record_end(levels)
     if raw.time[-1] < end * (1 - 1e-6):
         raise ModelError(f"the block run stopped at {raw.time[-1]:.4g} s, before {end:g} s")
-    packets = transfer_packets(raw.time, raw.vector("pl2a"), raw.vector("pl2b"),
-                               raw.current("vma") + raw.current("vmb"),
-                               raw.current("vsup"), vdd, levels)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return packets, cpu
+    return transfer_packets(raw.time, raw.vector("pl2a"), raw.vector("pl2b"),
+                            raw.current("vma") + raw.current("vmb"), raw.current("vsup"), vdd, levels)
 
 
 def corner_file(params, vdd, vref, range_sel, vout_start):
@@ -380,6 +367,6 @@ def read_trace(path, t_stop):
     return data[:, 0], data[:, 1], data[:, 2], data[:, 3]
 
 
-def settle_time(t, vout, target, t_enable, band=0.03):
+def settle_time(t, vout, target, t_enable, band=SETTLE_BAND):
     """Time from enable until the output stays within band of the target."""
     return waveform.settling_time(t, vout, target, band * target, t_enable)

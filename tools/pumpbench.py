@@ -1,10 +1,11 @@
 """Figures of the whole-circuit benches from their raw files"""
 
 import os
+import subprocess
 
 import numpy as np
 
-from tools import waveform
+from tools import trim_search, waveform
 from tools.measure import _figure
 from tools.rawfile import read_raw
 from tools.stress import device_stress, read_listing
@@ -131,6 +132,19 @@ def run_folder():
     if not folder:
         raise BenchError("SIGNOFF_DIR is not set")
     return folder
+
+
+def run_deck(folder, stem, text):
+    """Write stem.sp with the kit's .spiceinit into folder and run it in ngspice, logged in stem.log."""
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(trim_search.spiceinit_text())
+    with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{stem}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status}, see {folder}/{stem}.log")
 
 
 def open_run(folder, stem):
