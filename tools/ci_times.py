@@ -13,6 +13,10 @@ class TimeError(ValueError):
     pass
 
 
+class NoTimeError(TimeError):
+    pass
+
+
 def run_cpu(folder):
     """CPU seconds of one run folder, from the cpu_s figure that every bench prints."""
     values = []
@@ -28,7 +32,7 @@ def run_cpu(folder):
     if not found_log:
         raise TimeError(f"{folder}: no run log")
     if not values:
-        raise TimeError(f"{folder}: no CPU time printed")
+        raise NoTimeError(f"{folder}: no CPU time printed")
     try:
         seconds = [float(value) for value in values]
     except ValueError:
@@ -76,9 +80,7 @@ def fault_times(faults_folder):
             try:
                 seconds += run_cpu(folder)
                 timed += 1
-            except TimeError as problem:
-                if "garbled" in str(problem):
-                    raise
+            except NoTimeError:
                 untimed += 1
         totals[fault] = (seconds, timed, untimed)
     return totals
