@@ -70,7 +70,8 @@ After EN rises the controller synchronises it with two flops and runs the auxili
 eight cycles (0.4 us), so the switch wells rise ahead of the pump nodes. One cycle then precharges
 both stage-1 nodes to VDD with every main plate low, and the main pump starts at full rate. From
 0 V the output reaches the 3 % band of the 2.6 V range about 1.9 us after EN at the typical corner
-(figure below). Every node may start at 0 V.
+(figure below, start-up bench with the extracted core and model bench, both from the CI run of commit
+baff186). Every node may start at 0 V.
 
 .. image:: startup.png
 
@@ -154,8 +155,9 @@ baff186), so the model's start-up from 0 V follows the transistors' (figure unde
 same runs the packet after one skipped cycle was within 0.5 % of the full-rate packet, so the model
 has one packet for both. In regulation the circuit idles for several cycles between transfers, and
 at ss_cold in the 2.0 V range its packets run up to 7 % above the table, which moves the model's
-mean by less than 5 mV. The model's mean output lies within 7.3 mV of the transistors' at every
-corner and range.
+mean by less than 5 mV (review of the model, from the steady run at ss_cold with the extracted core
+and the model in Icarus). The model's mean output lies within 7.3 mV of the transistors' at every
+corner and range in the CI run of commit baff186.
 
 Results
 -------

@@ -180,7 +180,8 @@ shown with its case, and each was fixed.
        bench runs its own again.
      - low
      - Kept. Benches share no results and write no cache. The divider and comparator were taken out of
-       the block run, which halved its cost (163 CPU s per model run at tt).
+       the block run, which halved its cost (163 CPU s per model run at tt, ``signoff sim signoff/boostpump.toml
+       model --corner tt`` before commit e2885b2).
      - CPU time of each bench, printed by ``.ci/run``
 
 Cases worked with no fault: the model's start-up against the transistors (1.43 and 1.83 us against

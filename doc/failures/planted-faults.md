@@ -2,7 +2,9 @@
 
 ## What was seen
 
-Two first tries at the planted circuit faults did not turn a met row into a missed one.
+Two first tries at the planted circuit faults did not turn a met row into a missed one. Every run
+in this note was made with `signoff sim` on a patched copy of the work before commit 100d263, with
+the extracted core.
 
 1. C2 drawn 16 um on a side instead of 40 um, at the same corner of the cell, for the settling row.
    The model bench stopped at both corners tried (tt and ss_cold, 2.6 V range) with "Timestep too
@@ -26,8 +28,11 @@ Two first tries at the planted circuit faults did not turn a met row into a miss
 1. The fault draws C2 18 um on a side at x = 31 um, so it still overlaps both plate connections
    (both C2 nets in the extracted netlist read n2a/pl2a and n2b/pl2b). The model bench then gave
    settling of at least 11.9 us at tt and ss_cold in the 2.6 V range, with the output stuck below
-   the band (`signoff sim signoff/boostpump.toml model --corner tt,ss_cold --at range_sel=1` on a
-   patched copy).
+   the band (model, from block runs with the extracted core; `signoff sim signoff/boostpump.toml
+   model --corner tt,ss_cold --at range_sel=1` on a patched copy of the work before commit
+   100d263). The CI run of commit baff186 caught it the same way.
 2. The fault swaps the two main precharge gates on the pump core instance, so each stage-1 node is
    precharged while its own plate is high. The open-loop output fell to 2.384 V at tt and 2.410 V at
-   ss_cold (`signoff sim signoff/boostpump.toml openloop --corner tt,ss_cold` on a patched copy).
+   ss_cold (whole circuit with the extracted core, `signoff sim signoff/boostpump.toml openloop
+   --corner tt,ss_cold` on a patched copy of the work before commit 100d263). The CI run of commit
+   baff186 caught it with 2.346 to 2.410 V over the three corners.
