@@ -105,10 +105,11 @@ xhd hm enb vss vss sg13_hv_nmos w=0.3u l=2u
 * weak, so at disable hg falls only as fast as xh drains vwell
 xck hg en cap_cmim w=12u l=12u
 * 216 fF against about 45 fF on hg, so the kick reaches 0.8 vdd
-xen enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xen enb en vdd vdd sg13_hv_pmos w=1u l=0.4u
+xenn enb en vss vss sg13_hv_nmos w=0.5u l=0.45u
+* hv, because the en wiring kicks enb past the rails; its only load is xhd
 xcenb enb vdd cap_cmim w=6u l=6u
-* 54 fF holds enb within the rails while the en edge couples into it
+* 54 fF holds enb near the rails while the en edge couples into it
 
 * clamp keeps vwell - vout below 3.3 V at start-up and after disable
 xd1 k1 k1 vwell vwell sg13_hv_pmos w=20u l=0.45u

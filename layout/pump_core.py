@@ -415,11 +415,8 @@ def hold_and_clamp():
     M0, M1, M2, M3, M4, M5 = [(27.4 + 0.9 * i, 27.8 + 0.9 * i) for i in range(6)]
     guard(cell, [0.0, 18.45, 26.36, 34.27, 42.18, 48.3, 58.24], 0.0, top)
 
-    # Thick oxide everywhere but around the enable inverter
-    box(cell, "tgo", -0.5, -0.5, 59.2, 0.9)
-    box(cell, "tgo", -0.5, 25.8, 59.2, 27.2)
-    box(cell, "tgo", -0.5, 0.9, 49.2, 25.8)
-    box(cell, "tgo", 57.9, 0.9, 59.2, 25.8)
+    # Thick oxide over every device
+    box(cell, "tgo", -0.5, -0.5, 59.2, 27.2)
 
     # Hold switch, its gate pull-up and cascode, and the first clamp diode in VWELL
     well(cell, 1.24, 1.24, 17.81, well_top, "vwell")
@@ -436,9 +433,9 @@ def hold_and_clamp():
 
     # Disable pull-down and the enable inverter
     hd = Mos(cell, "hvn", 0.3, 2.0, 44.2, base, source_ext=(2.09, 0), gate_ext=(0, 0.75))
-    enn = Mos(cell, "lvn", 0.5, 0.13, 50.2, base, source_ext=(1.97, 0), gate_ext=(0, 0.75))
+    enn = Mos(cell, "hvn", 0.5, 0.45, 50.2, base, source_ext=(1.97, 0), gate_ext=(0, 0.75))
     well(cell, 52.5, 1.24, 57.6, well_top)
-    en = Mos(cell, "lvp", 1.0, 0.13, 54.88, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
+    en = Mos(cell, "hvp", 1.0, 0.4, 54.58, base, source_ext=(0.8, 0), gate_ext=(0, 0.75))
     finish_wells(cell)
 
     # Risers, each to the lane of its net
@@ -458,7 +455,7 @@ def hold_and_clamp():
         else:
             up(cell, device.drain.center().x, device.drain, span, 0.4, "metal2")
     up(cell, 3.76, hc.source, M3, 0.4, "metal1")
-    for x, span in ((16.8, M0), (20.7, M4), (28.6, M4), (36.5, M4), (53.6, M2)):
+    for x, span in ((16.8, M0), (20.7, M4), (28.6, M4), (36.5, M4), (53.3, M2)):
         up(cell, x, ring_bar, span, 0.4, "metal1")
 
     lane(cell, M0, source_riser(hu, 0.4) - 0.2, 69.2)
