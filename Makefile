@@ -3,15 +3,25 @@
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CORNER ?= tt
 CONFIG := signoff/boostpump.toml
 
 VVP := build/rtl/controller.vvp
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 
-.PHONY: all rtl test test-python test-logic test-cosim layout layout-files rules crossings datasheet startup steady openloop trim model logic flow ci clean
+.PHONY: all setup rtl test test-python test-logic test-cosim layout layout-files rules crossings datasheet startup steady openloop trim model logic flow ci clean
 
 all: rtl
+
+# Debian packages that the benches, tests and plots import, as CI installs them
+PACKAGES := $(shell cat tools/debian-packages.txt)
+
+setup:
+	@echo "make: checking the Debian packages $(PACKAGES)"
+	@dpkg -s $(PACKAGES) > /dev/null 2>&1 || { \
+	  echo "make: installing them with apt-get"; \
+	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends $(PACKAGES); }
 
 # controller for co-simulation
 rtl: $(VVP)
@@ -21,7 +31,8 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -s controller_cosim -o $@ $(RTL)
 
 # own tests: measurement code and controller benches
-test: test-python test-logic test-cosim
+test: setup
+	$(MAKE) test-python test-logic test-cosim
 
 test-python: build/tests/cases/raw_kit_bin.raw
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -80,8 +91,9 @@ datasheet:
 	python3 tools/datasheet_table.py build/signoff/boostpump/spec/values.csv "$(RUN)" \
 	  signoff/boostpump.limits.toml signoff/boostpump.toml > doc/datasheet_results.rst
 
-# one bench at one corner while designing
-startup steady openloop trim model logic flow: rtl
+# one bench at one corner while designing, after building what it simulates
+startup steady openloop trim model logic flow: setup rtl layout
+	@echo "make: signoff sim $(CONFIG) $@ at $(CORNER)"
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 ci:
