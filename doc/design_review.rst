@@ -32,7 +32,7 @@ that is not built yet points at its open item in ``signoff/pending``.
    * - Two packets per decision in the 2.0 V range gave about 124 mV of ripple at ff_hot, wider than the
        settling band.
      - high
-     - Half-rate pumping in the 2.0 V range and C2 of 2 pF. A second decision per cycle is not allowed
+     - Half-rate pumping in the 2.0 V range and C2 of 2.4 pF. A second decision per cycle is not allowed
        by the specification.
      - steady ripple at ff_hot, range 0; settling at every corner (model bench)
    * - Stage-1 nodes fell to about 0.4 V after a large transfer, 3.4 V below the switch wells.
@@ -42,7 +42,7 @@ that is not built yet points at its open item in ``signoff/pending``.
      - steady hv stress at ff_hot, range 0; steady n1_min_v
    * - VWELL against VOUT at start-up and after disable passed 3.3 V after 7 to 11 us.
      - medium
-     - Auxiliary lead of eight cycles and a five-diode clamp from VWELL to VOUT. The start-up bench
+     - Auxiliary lead of eight cycles and a four-diode clamp from VWELL to VOUT. The start-up bench
        disables the pump until VOUT is below 0.5 V and restarts.
      - startup hv stress at every corner
    * - The precharge switch gate could not be driven from 0 V to 2 VDD by lv logic.

@@ -18,6 +18,7 @@ On the way, the C2 plate buffers had come out at half the width of the landed on
 ## Fix
 
 The C2 buffers are back at full width, and the flying capacitors are 20 % larger (C1 4.8 pF, C2
-2.4 pF), which lowers the output resistance of the two stages by the same share. The extracted
+2.4 pF), which lowers the output resistance of the two stages by the same share. C1 was later raised
+to 6.0 pF for more margin at ss_cold (commit 41fee1f), which is the size the core carries now. The extracted
 open-loop output at ss_cold rose to 2.850 V, and the whole-circuit open-loop bench on the extracted
 core gave 2.852 V there (`signoff sim signoff/boostpump.toml openloop --corner ss_cold --at vdd=1.14`).
