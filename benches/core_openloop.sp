@@ -6,7 +6,8 @@ Pump core open-loop output at 10 uA
 
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
-.param t_stop=1.6u
+* benches/openloop.py sets vout_preset and vwell_preset for the corner
+.param t_stop=0.7u
 
 * supply through the package and wiring resistance
 vsup vdd_source 0 {vdd}
@@ -32,7 +33,7 @@ xloads 0 vwell pl1a pl1b pl2a pl2b apl1a apl1b apl2a apl2b n1a n1b n2a n2b an1a 
 cload vout 0 50p
 bload vout 0 i={10u}*tanh(v(vout)/0.05)
 
-.ic v(vout)=2.85 v(vwell)=3.0 v(n1a)={vdd} v(n1b)={vdd} v(n2a)={2*vdd} v(n2b)={2*vdd}
+.ic v(vout)={vout_preset} v(vwell)={vwell_preset} v(n1a)={vdd} v(n1b)={vdd} v(n2a)={2*vdd} v(n2b)={2*vdd}
 + v(an1a)={vdd} v(an1b)={vdd} v(an2a)={2*vdd} v(an2b)={2*vdd}
 
 .tran 0.1n {t_stop} 0 0.3n
@@ -41,9 +42,9 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 save v(vout) v(vwell)
 run
 shell sh $ROOT/tools/ngspice_cpu.sh
-meas tran vout_v avg v(vout) from=1.2u to=1.6u
-meas tran vout_ripple_v pp v(vout) from=1.2u to=1.6u
-meas tran vout_early_v avg v(vout) from=0.8u to=1.2u
-meas tran vwell_v avg v(vwell) from=1.2u to=1.6u
+meas tran vout_v avg v(vout) from=0.45u to=0.7u
+meas tran vout_ripple_v pp v(vout) from=0.45u to=0.7u
+meas tran vout_early_v avg v(vout) from=0.2u to=0.45u
+meas tran vwell_v avg v(vwell) from=0.45u to=0.7u
 .endc
 .end

@@ -11,10 +11,9 @@ Boost pump open-loop output at 10 uA
 * regenerates inside a longer step stops the run with a collapsed time step.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
-* VOUT starts above its level at ss_cold by the 90 mV that the load takes during the
-* auxiliary lead, so it meets the main pump near where it settles
+* benches/openloop.py sets vout_preset and vwell_preset for the corner
 .param t_en=0.1u
-.param t_stop=1.6u
+.param t_stop=1.2u
 
 * supplies through the package and wiring resistance; the logic follows VDD here
 vsup vdd_source 0 {vdd}
@@ -46,7 +45,7 @@ cload vout 0 50p
 bload vout 0 i={10u}*tanh(v(vout)/0.05)
 
 * preset pump state, solved into an operating point
-.ic v(vout)=2.95 v(xbp.vwell)=3.0 v(xbp.n1a)={vdd} v(xbp.n1b)={vdd}
+.ic v(vout)={vout_preset} v(xbp.vwell)={vwell_preset} v(xbp.n1a)={vdd} v(xbp.n1b)={vdd}
 + v(xbp.n2a)={2*vdd} v(xbp.n2b)={2*vdd} v(xbp.an1a)={vdd} v(xbp.an1b)={vdd}
 + v(xbp.an2a)={2*vdd} v(xbp.an2b)={2*vdd}
 
@@ -56,9 +55,9 @@ bload vout 0 i={10u}*tanh(v(vout)/0.05)
 save nointernals
 run
 shell sh $ROOT/tools/ngspice_cpu.sh
-meas tran vout_v avg v(vout) from=1.2u to=1.6u
-meas tran vout_ripple_v pp v(vout) from=1.2u to=1.6u
-meas tran vout_early_v avg v(vout) from=0.8u to=1.2u
-meas tran vwell_v avg v(xbp.vwell) from=1.2u to=1.6u
+meas tran vout_v avg v(vout) from=0.95u to=1.2u
+meas tran vout_ripple_v pp v(vout) from=0.95u to=1.2u
+meas tran vout_early_v avg v(vout) from=0.7u to=0.95u
+meas tran vwell_v avg v(xbp.vwell) from=0.95u to=1.2u
 .endc
 .end

@@ -28,20 +28,15 @@ def main():
         raise pumpbench.BenchError(f"enable rose {len(rises)} and fell {len(falls)} times, expected 2 and 1")
     start, end = rises[0], falls[0]
 
-    # settled error over the last half microsecond before the disable
+    # settled error over the last whole limit cycles before the disable
+    # Where the loop has not begun to skip, the plain last half microsecond is taken
+    # instead, so an output still rising shows as a large error rather than no figure.
     decision = raw.vector(pumpbench.DECISION)
-    try:
-        figures = pumpbench.regulation(t, out, decision, vdd, target, end - SETTLED_WINDOW, end)
-        where = f"over {figures['cycles']} limit cycles"
-    except waveform.WaveformError:
-        # Take the plain window where the loop has not begun to skip, so an output
-        # still rising shows as a large error instead of no figure.
-        mean, ripple = waveform.mean_and_ripple(t, out, end - SETTLED_WINDOW, end)
-        figures = {"mean_v": mean, "error_pct": abs(mean - target) / target * 100, "ripple_mv": ripple * 1e3}
-        where = "over the window, no limit cycle yet"
+    figures = pumpbench.settled_figures(t, out, decision, vdd, target, end, SETTLED_WINDOW)
+    where = f"over {figures['cycles']} limit cycles" if figures["cycles"] else "over the window, no limit cycle yet"
     lines = [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
-             f"# mean {figures['mean_v']:.4f} V {where}, {(end - SETTLED_WINDOW - start) * 1e6:.2f} "
-             f"to {(end - start) * 1e6:.2f} us after enable"]
+             f"# mean {figures['mean_v']:.4f} V {where}, {(figures['start'] - start) * 1e6:.3f} "
+             f"to {(figures['end'] - start) * 1e6:.3f} us after enable"]
     inside = t <= end
     try:
         settle = waveform.settling_time(t[inside], out[inside], target, target * BAND_PCT / 100, start)

@@ -14,8 +14,10 @@ from tools import backflow, model_params, pumpbench, trim_search, waveform  # no
 from tools.measure import _figure  # noqa: E402
 
 T_ENABLE = 0.1e-6
-T_WINDOW = 0.6e-6
-T_STOP = 3.2e-6
+T_PUMP = 0.6e-6
+T_STOP = 4.0e-6
+MIN_WINDOW = 2e-6
+MODEL_STOP = T_STOP + 1e-6
 LEAD_DROOP = 0.1
 
 DECK = """Boost pump steady state, trim code {code}
@@ -100,32 +102,44 @@ def simulate(folder, text):
     pumpbench.run_deck(folder, "steady", text)
 
 
+def steady_figures(t, vout, decision, vdd, target, what):
+    """Regulation figures over the steady limit cycles, which must span MIN_WINDOW."""
+    figures = pumpbench.steady_regulation(t, vout, decision, vdd, target, T_ENABLE)
+    window = figures["end"] - figures["start"]
+    if window < MIN_WINDOW * (1 - 1e-6):
+        raise pumpbench.BenchError(
+            f"the steady window of {what} spans {window * 1e6:.2f} us of whole limit cycles "
+            f"({figures['start'] * 1e6:.3f} to {figures['end'] * 1e6:.3f} us), not {MIN_WINDOW * 1e6:g} us")
+    return figures
+
+
 def regulation_figures(raw, vdd, target):
     """Mean, error, ripple, power and the threshold in the circuit, from one steady run."""
     t = raw.time
     end = t[-1]
     if end < T_STOP * (1 - 1e-6):
         raise pumpbench.BenchError(f"the run stopped at {end:.4g} s, before {T_STOP:g} s")
-    figures = pumpbench.regulation(t, raw.vector("vout"), raw.vector(pumpbench.DECISION), vdd,
-                                   target, T_WINDOW, end)
-    power = waveform.delivered_power(t, raw.vector("vdd"), raw.current("vsup"),
-                                     figures["start"], figures["end"])
+    vout, decision = raw.vector("vout"), raw.vector(pumpbench.DECISION)
+    figures = steady_figures(t, vout, decision, vdd, target, "the transistors")
+    lines = [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
+             _figure("mean_v", figures["mean_v"]), _figure("limit_cycles", figures["cycles"]),
+             _figure("window_us", (figures["end"] - figures["start"]) * 1e6),
+             f"# steady window {figures['start'] * 1e6:.3f} to {figures['end'] * 1e6:.3f} us, "
+             f"largest ripple in the cycle from {figures['worst_start'] * 1e6:.3f} us"]
+
+    # power and threshold over the whole cycles after the main pump starts
+    pumping = pumpbench.cycle_window(t, decision, vdd, T_PUMP, end)
+    power = waveform.delivered_power(t, raw.vector("vdd"), raw.current("vsup"), pumping.start, pumping.end)
     if power <= 0:
         raise pumpbench.BenchError(f"the VDD source delivers {power:.3g} W")
-    window = (figures["end"] - figures["start"]) * 1e6
-    lines = [_figure("error_pct", figures["error_pct"]), _figure("ripple_mv", figures["ripple_mv"]),
-             _figure("mean_v", figures["mean_v"]), _figure("power_uw", power * 1e6),
-             _figure("limit_cycles", figures["cycles"]), _figure("window_us", window)]
-    if window < 2:
-        raise pumpbench.BenchError(f"whole limit cycles span only {window:.2f} us, not 2 us")
-
-    # threshold seen by the comparator in the circuit
     low, high, threshold = pumpbench.decision_threshold(
-        t, raw.vector("vout"), raw.vector("xbp.cmp_clk"), raw.vector(pumpbench.DECISION), vdd,
-        figures["start"], figures["end"])
+        t, vout, raw.vector("xbp.cmp_clk"), decision, vdd, pumping.start, pumping.end)
     figures["threshold_v"] = threshold
-    lines += [_figure("threshold_v", threshold), _figure("threshold_band_mv", (low - high) * 1e3)]
-    return figures, lines
+    lines += [_figure("power_uw", power * 1e6), _figure("threshold_v", threshold),
+              _figure("threshold_band_mv", (low - high) * 1e3),
+              f"# power and threshold over {pumping.count} limit cycles, "
+              f"{pumping.start * 1e6:.3f} to {pumping.end * 1e6:.3f} us"]
+    return figures, pumping, lines
 
 
 Run = namedtuple("Run", "header netlist folder range_sel target vdd vddd vref")
@@ -153,16 +167,20 @@ def model_lines(run, trim, figures):
         run.header, run.netlist, ROOT, os.path.join(folder, "blocks"),
         model_params.steady_levels(run.target), run.vdd, run.vddd)
     params = model_params.parameters(packets, trim, run.vref)
+    # Run the model a microsecond longer, because its output droops more slowly through the
+    # lead and its first limit cycle ends later than the transistors'.
     t, vout, decision, supply = model_params.run_model(
         ROOT, folder, params, run.vdd, run.vref, run.range_sel, trim.code, run.target + LEAD_DROOP,
-        T_ENABLE, T_STOP)
-    model = pumpbench.regulation(t, vout, decision, 1.0, run.target, T_WINDOW, t[-1])
+        T_ENABLE, MODEL_STOP)
+    model = steady_figures(t, vout, decision, 1.0, run.target, "the model")
     difference = model["mean_v"] - figures["mean_v"]
-    charge = np.interp([model["start"], model["end"]], t, supply)
-    power = (charge[1] - charge[0]) / (model["end"] - model["start"]) * run.vdd
+    pumping = pumpbench.cycle_window(t, decision, 1.0, T_PUMP, t[-1])
+    charge = np.interp([pumping.start, pumping.end], t, supply)
+    power = (charge[1] - charge[0]) / (pumping.end - pumping.start) * run.vdd
     lines = [_figure("model_diff_mv", abs(difference) * 1e3), _figure("model_mean_v", model["mean_v"]),
              _figure("model_ripple_mv", model["ripple_mv"]), _figure("model_power_uw", power * 1e6),
-             f"# model mean less the transistors' mean: {difference * 1e3:+.2f} mV",
+             f"# model mean less the transistors' mean: {difference * 1e3:+.2f} mV, model window "
+             f"{model['start'] * 1e6:.3f} to {model['end'] * 1e6:.3f} us over {model['cycles']} limit cycles",
              _figure("model_threshold_v", model_params.model_threshold(params, trim.code, run.vref)),
              "# model power: pump and phase drivers on VDD, without the comparator and the controller's buffers"]
     return lines + model_params.parameter_lines(params, packets, run.range_sel)
@@ -179,7 +197,7 @@ def main():
     # run the whole circuit with the code held
     simulate(run.folder, deck_text(run.header, run.netlist, run.range_sel, trim.code, vdd, run.vddd, run.vref))
     raw, devices = pumpbench.open_run(run.folder, "steady")
-    figures, regulation_lines = regulation_figures(raw, vdd, run.target)
+    figures, pumping, regulation_lines = regulation_figures(raw, vdd, run.target)
     lines += regulation_lines + [_figure("trim_threshold_v", trim.code_threshold_v)]
     t = raw.time
     end = t[-1]
@@ -188,14 +206,14 @@ def main():
     worst, shares = backflow.worst_share(t, {
         "xbp.xcore.xa.xmo": (raw.current("v.xbp.vma"), raw.vector("xbp.pl2a")),
         "xbp.xcore.xb.xmo": (raw.current("v.xbp.vmb"), raw.vector("xbp.pl2b")),
-    }, vdd, figures["start"], figures["end"])
+    }, vdd, pumping.start, pumping.end)
     lines.append(_figure("edge_reverse_pct", shares[worst][0]))
     for name, (share, reverse, packet) in shares.items():
         lines.append(f"# {name}: {reverse * 1e15:.2f} fC back per cycle on its plate edges, "
                      f"{share:.3f} % of a {packet * 1e12:.3f} pC packet")
 
     # stress from the main pump's start to the end
-    lines += pumpbench.stress_lines(raw, devices, T_WINDOW, end)
+    lines += pumpbench.stress_lines(raw, devices, T_PUMP, end)
 
     # model against the transistors
     lines += model_lines(run, trim, figures)

@@ -65,11 +65,40 @@ class EnableTest(unittest.TestCase):
         self.assertAlmostEqual(falls[0], 4e-6, delta=2e-9)
 
 
+def limit_cycles(lengths, lows, high=2.04, step=1e-9):
+    """Output that droops from high to each low at 10 uA into 50 pF and is pumped back in 50 ns.
+
+    The decision rises as each cycle's output passes high, and stays high until the
+    output has drooped halfway. Returns time, output, decision and the rise times.
+    """
+    slope = 10e-6 / 50e-12
+    t = np.arange(0, sum(lengths) + 0.5e-6, step)
+    out = np.full_like(t, high)
+    decision = np.zeros_like(t)
+    start = 0.0
+    rises = []
+    for length, low in zip(lengths, lows):
+        inside = (t >= start) & (t < start + length)
+        droop = length - 50e-9
+        local = t[inside] - start
+        falling = high - (high - low) * local / droop
+        rising = low + (high - low) * (local - droop) / 50e-9
+        out[inside] = np.where(local < droop, falling, rising)
+        decision[inside] = np.where(local < droop / 2, VDD, 0.0)
+        rises.append(start)
+        start += length
+    out[t >= start] = high
+    decision[t >= start] = VDD
+    rises.append(start)
+    return t, out, decision, rises
+
+
 class RegulationTest(unittest.TestCase):
     def test_sawtooth(self):
         print("mean, error and ripple of a sawtooth")
         t, out, marker = sawtooth(40, 1.98, 2.04)
-        figures = pumpbench.regulation(t, out, marker, VDD, 2.0, 0.1e-6, 1.9e-6)
+        edges = pumpbench.waveform.whole_cycles(t, marker, 0.6, 0.1e-6, 1.9e-6)
+        figures = pumpbench.regulation(t, out, np.arange(edges.start, edges.end + 1e-9, PERIOD), 2.0)
         self.assertAlmostEqual(figures["mean_v"], 2.01, delta=5e-4)
         self.assertAlmostEqual(figures["error_pct"], 0.5, delta=0.025)
         self.assertAlmostEqual(figures["ripple_mv"], 60, delta=0.5)
@@ -77,13 +106,84 @@ class RegulationTest(unittest.TestCase):
     def test_error_sign(self):
         print("error is the distance to the target on either side")
         t, out, marker = sawtooth(40, 1.92, 1.96)
-        below = pumpbench.regulation(t, out, marker, VDD, 2.0, 0.1e-6, 1.9e-6)
+        below = pumpbench.steady_regulation(t, out, marker, VDD, 2.0, 0.0)
         self.assertAlmostEqual(below["error_pct"], 3.0, delta=0.02)
+        t, out, marker = sawtooth(40, 2.04, 2.08)
+        above = pumpbench.steady_regulation(t, out, marker, VDD, 2.0, 0.0)
+        self.assertAlmostEqual(above["error_pct"], 3.0, delta=0.02)
+
+    def test_steady_window_skips_burst(self):
+        print("steady window opens after two cycles and reads the worst steady cycle")
+        lengths = [0.55e-6, 0.45e-6] + [0.3e-6] * 9
+        lows = [1.93, 1.95] + [1.98] * 4 + [1.975] + [1.98] * 4
+        t, out, decision, rises = limit_cycles(lengths, lows)
+        figures = pumpbench.steady_regulation(t, out, decision, VDD, 2.0, 0.0)
+        print(f"  window {figures['start'] * 1e6:.3f} to {figures['end'] * 1e6:.3f} us, "
+              f"ripple {figures['ripple_mv']:.2f} mV")
+        self.assertAlmostEqual(figures["start"], rises[2], delta=2e-9)
+        self.assertAlmostEqual(figures["end"], rises[-1], delta=2e-9)
+        self.assertEqual(figures["cycles"], 9)
+        self.assertAlmostEqual(figures["ripple_mv"], 65, delta=0.2)
+        self.assertAlmostEqual(figures["worst_start"], rises[6], delta=2e-9)
+
+        # Each cycle of equal length averages halfway between its low and 2.04 V.
+        expected = np.mean([(2.04 + low) / 2 for low in lows[2:]])
+        self.assertAlmostEqual(figures["mean_v"], expected, delta=5e-5)
+        self.assertAlmostEqual(figures["error_pct"], (expected - 2.0) / 2.0 * 100, delta=1e-3)
+
+    def test_worst_cycle_either_order(self):
+        print("worst steady cycle, large one first and last")
+        for lows in ([1.97, 1.98, 1.98, 1.98], [1.98, 1.98, 1.98, 1.97]):
+            t, out, decision, _ = limit_cycles([0.3e-6] * 6, [1.9, 1.9] + lows)
+            figures = pumpbench.steady_regulation(t, out, decision, VDD, 2.0, 0.0)
+            self.assertAlmostEqual(figures["ripple_mv"], 70, delta=0.2)
 
     def test_no_cycles(self):
         t = np.linspace(0, 2e-6, 2001)
         with self.assertRaises(ValueError):
-            pumpbench.regulation(t, np.full_like(t, 2.0), np.zeros_like(t), VDD, 2.0, 0.1e-6, 1.9e-6)
+            pumpbench.steady_regulation(t, np.full_like(t, 2.0), np.zeros_like(t), VDD, 2.0, 0.1e-6)
+        t, out, decision, _ = limit_cycles([0.3e-6] * 2, [1.98] * 2)
+        with self.assertRaises(ValueError):
+            pumpbench.steady_regulation(t, out, decision, VDD, 2.0, 0.0)
+
+    def test_garbled_output(self):
+        t, out, decision, _ = limit_cycles([0.3e-6] * 5, [1.98] * 5)
+        out[500] = np.nan
+        with self.assertRaises(ValueError):
+            pumpbench.steady_regulation(t, out, decision, VDD, 2.0, 0.0)
+
+
+class SettledTest(unittest.TestCase):
+    def test_last_cycles(self):
+        print("settled error over the last two cycles before the disable")
+        t, out, decision, rises = limit_cycles([0.3e-6, 0.3e-6, 0.4e-6, 0.4e-6], [1.90, 1.90, 1.96, 1.96])
+        figures = pumpbench.settled_figures(t, out, decision, VDD, 2.0, rises[-1] + 0.1e-6, 0.5e-6)
+        self.assertEqual(figures["cycles"], 2)
+        self.assertAlmostEqual(figures["start"], rises[2], delta=2e-9)
+        self.assertAlmostEqual(figures["ripple_mv"], 80, delta=0.2)
+        self.assertAlmostEqual(figures["mean_v"], 2.0, delta=0.0006)
+        self.assertAlmostEqual(figures["error_pct"], 0.0, delta=0.03)
+
+    def test_more_cycles_in_span(self):
+        t, out, decision, rises = limit_cycles([0.2e-6] * 6, [1.98] * 6)
+        figures = pumpbench.settled_figures(t, out, decision, VDD, 2.0, rises[-1], 0.5e-6)
+        self.assertEqual(figures["cycles"], 2)
+        figures = pumpbench.settled_figures(t, out, decision, VDD, 2.0, rises[-1], 0.65e-6)
+        self.assertEqual(figures["cycles"], 3)
+
+    def test_rising_output_gives_large_error(self):
+        print("no limit cycle before the disable: plain window, large error")
+        t = np.linspace(0, 4e-6, 4001)
+        out = 2.0 * t / 4e-6
+        figures = pumpbench.settled_figures(t, out, np.zeros_like(t), VDD, 2.0, 4e-6, 0.5e-6)
+        self.assertEqual(figures["cycles"], 0)
+        self.assertAlmostEqual(figures["mean_v"], 1.875, delta=1e-6)
+        self.assertAlmostEqual(figures["error_pct"], 6.25, delta=1e-4)
+
+    def test_one_cycle_fails(self):
+        t, out, decision, rises = limit_cycles([0.3e-6, 0.3e-6], [1.98] * 2)
+        with self.assertRaises(ValueError):
+            pumpbench.settled_figures(t, out, decision, VDD, 2.0, rises[1] + 0.1e-6, 0.5e-6)
 
 
 class ThresholdTest(unittest.TestCase):

@@ -115,6 +115,125 @@ class WholeCycles(unittest.TestCase):
             waveform.whole_cycles(self.t, self.marker, 0.6, 2.0, 9.0)
 
 
+class SteadyEdges(unittest.TestCase):
+    def setUp(self):
+        self.rises = [1.0, 2.5, 4.0, 5.2, 6.6, 7.9]
+        self.t = uneven_grid(0, 9, 5000, 5)
+        self.marker = pulses(self.t, self.rises, 0.3)
+
+    def test_skips_two_cycles_after_first_high(self):
+        edges = waveform.steady_edges(self.t, self.marker, 0.6, 0.5)
+        note(f"steady edges {np.round(edges, 3)}")
+        np.testing.assert_allclose(edges, self.rises[2:], atol=0.01)
+
+    def test_skips_as_told(self):
+        edges = waveform.steady_edges(self.t, self.marker, 0.6, 0.5, skip=1)
+        np.testing.assert_allclose(edges, self.rises[1:], atol=0.01)
+
+    def test_first_high_after_start(self):
+        # Rises before the start do not count.
+        edges = waveform.steady_edges(self.t, self.marker, 0.6, 2.0)
+        np.testing.assert_allclose(edges, self.rises[3:], atol=0.01)
+
+    def test_high_at_start_counts(self):
+        # The marker is high at 1.1, so the first cycle ends on the rise at 2.5.
+        edges = waveform.steady_edges(self.t, self.marker, 0.6, 1.1)
+        np.testing.assert_allclose(edges, self.rises[2:], atol=0.01)
+
+    def test_falling_edges_do_not_count(self):
+        inverted = 1.2 - self.marker
+        edges = waveform.steady_edges(self.t, inverted, 0.6, 0.5)
+        # The inverted marker is high at the start, and rises 0.3 after each pulse.
+        np.testing.assert_allclose(edges, np.array(self.rises[1:]) + 0.3, atol=0.01)
+
+    def test_too_few_cycles(self):
+        with self.assertRaises(WaveformError):
+            waveform.steady_edges(self.t, self.marker, 0.6, 6.0)
+        with self.assertRaises(WaveformError):
+            waveform.steady_edges(self.t, np.zeros_like(self.t), 0.6, 0.5)
+
+    def test_rejects(self):
+        with self.assertRaises(WaveformError):
+            waveform.steady_edges(self.t, self.marker, 0.6, -1.0)
+        with self.assertRaises(WaveformError):
+            waveform.steady_edges(self.t, self.marker, 0.6, 0.5, skip=0)
+        with self.assertRaises(WaveformError):
+            waveform.steady_edges(self.t, self.marker[:-1], 0.6, 0.5)
+        garbled = self.marker.copy()
+        garbled[100] = np.nan
+        with self.assertRaises(WaveformError):
+            waveform.steady_edges(self.t, garbled, 0.6, 0.5)
+
+
+class LastEdges(unittest.TestCase):
+    def setUp(self):
+        self.rises = [1.0, 2.5, 4.0, 4.2, 4.4, 4.6, 7.0]
+        self.t = uneven_grid(0, 9, 5000, 6)
+        self.marker = pulses(self.t, self.rises, 0.05)
+
+    def test_last_two_cycles(self):
+        edges = waveform.last_edges(self.t, self.marker, 0.6, 4.1)
+        note(f"last edges before 4.1: {np.round(edges, 3)}")
+        np.testing.assert_allclose(edges, [1.0, 2.5, 4.0], atol=0.01)
+
+    def test_span_takes_more_cycles(self):
+        edges = waveform.last_edges(self.t, self.marker, 0.6, 4.7, span=0.5)
+        np.testing.assert_allclose(edges, [4.2, 4.4, 4.6], atol=0.01)
+        edges = waveform.last_edges(self.t, self.marker, 0.6, 4.7, span=0.7)
+        np.testing.assert_allclose(edges, [4.0, 4.2, 4.4, 4.6], atol=0.01)
+
+    def test_span_never_takes_fewer(self):
+        edges = waveform.last_edges(self.t, self.marker, 0.6, 8.0, span=0.5)
+        np.testing.assert_allclose(edges, [4.4, 4.6, 7.0], atol=0.01)
+
+    def test_too_few_cycles(self):
+        with self.assertRaises(WaveformError):
+            waveform.last_edges(self.t, self.marker, 0.6, 2.6)
+        with self.assertRaises(WaveformError):
+            waveform.last_edges(self.t, np.zeros_like(self.t), 0.6, 8.0)
+
+    def test_rejects(self):
+        with self.assertRaises(WaveformError):
+            waveform.last_edges(self.t, self.marker, 0.6, 10.0)
+        with self.assertRaises(WaveformError):
+            waveform.last_edges(self.t, self.marker, 0.6, 8.0, count=0)
+        with self.assertRaises(WaveformError):
+            waveform.last_edges(self.t, self.marker[:-1], 0.6, 8.0)
+
+
+class CycleRipples(unittest.TestCase):
+    def triangles(self, heights):
+        # One triangle per unit cycle, from 2.0 V up to 2.0 V plus its height and back.
+        vertices = np.arange(0, len(heights) + 0.01, 0.5)
+        t = uneven_grid(0, len(heights), 3000, 7, keep=vertices)
+        peaks = np.array([[2.0, 2.0 + height] for height in heights]).ravel()
+        return t, np.interp(t, vertices, np.append(peaks, 2.0))
+
+    def test_known_ripples(self):
+        t, v = self.triangles([0.06, 0.10, 0.03])
+        ripples = waveform.cycle_ripples(t, v, [0.0, 1.0, 2.0, 3.0])
+        note(f"cycle ripples {np.round(ripples * 1e3, 3)} mV")
+        np.testing.assert_allclose(ripples, [0.06, 0.10, 0.03], atol=1e-9)
+
+    def test_worst_in_both_orders(self):
+        for heights in ([0.05, 0.02], [0.02, 0.05]):
+            t, v = self.triangles(heights)
+            ripples = waveform.cycle_ripples(t, v, [0.0, 1.0, 2.0])
+            self.assertAlmostEqual(ripples.max(), 0.05, places=9)
+            self.assertEqual(int(np.argmax(ripples)), heights.index(0.05))
+
+    def test_rejects(self):
+        t, v = self.triangles([0.05, 0.02])
+        with self.assertRaises(WaveformError):
+            waveform.cycle_ripples(t, v, [1.0])
+        with self.assertRaises(WaveformError):
+            waveform.cycle_ripples(t, v, [1.0, 0.5])
+        with self.assertRaises(WaveformError):
+            waveform.cycle_ripples(t, v, [0.0, 3.0])
+        with self.assertRaises(WaveformError):
+            waveform.cycle_ripples(t, v[:-1], [0.0, 1.0])
+
+
 class MeanAndRipple(unittest.TestCase):
     def test_symmetric_sawtooth(self):
         # Sample every vertex so that the trapezoid rule is exact.

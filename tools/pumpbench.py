@@ -15,6 +15,8 @@ STAGE1_NODES = ("xbp.n1a", "xbp.n1b")
 KIT_CELLS = "xbp.xctl."
 DECISION = "xbp.dec"
 LOGIC_LEVEL = 0.5
+SKIPPED_CYCLES = 2
+SETTLED_CYCLES = 2
 
 
 class BenchError(ValueError):
@@ -44,13 +46,56 @@ def enable_edges(t, enable, vddd):
             list(waveform.crossings(t, enable, level, "fall")))
 
 
-def regulation(t, out, decision, vdd, target, t0, t1):
-    """Mean, error and ripple over the whole limit cycles in [t0, t1]."""
-    cycles = waveform.whole_cycles(t, decision, LOGIC_LEVEL * vdd, t0, t1)
-    mean, ripple = waveform.mean_and_ripple(t, out, cycles.start, cycles.end)
+def regulation(t, out, edges, target):
+    """Mean and error over the whole limit cycles between edges, and the largest ripple of one cycle."""
+    edges = np.asarray(edges, dtype=float)
+    ripples = waveform.cycle_ripples(t, out, edges)
+    mean, _ = waveform.mean_and_ripple(t, out, edges[0], edges[-1])
+    worst = int(np.argmax(ripples))
     return {"mean_v": mean, "error_pct": abs(mean - target) / target * 100,
-            "ripple_mv": ripple * 1e3, "cycles": cycles.count, "start": cycles.start,
-            "end": cycles.end}
+            "ripple_mv": float(ripples[worst]) * 1e3, "cycles": int(edges.size - 1),
+            "start": float(edges[0]), "end": float(edges[-1]), "worst_start": float(edges[worst])}
+
+
+def steady_regulation(t, out, decision, vdd, target, t_from):
+    """Regulation figures from the end of the start-up burst to the last whole limit cycle.
+
+    A limit cycle runs from one rising decision to the next. The window opens
+    after the first SKIPPED_CYCLES cycles that follow the first high decision at
+    or after t_from.
+    """
+    edges = waveform.steady_edges(t, decision, LOGIC_LEVEL * vdd, t_from, SKIPPED_CYCLES)
+    return regulation(t, out, edges, target)
+
+
+def settled_regulation(t, out, decision, vdd, target, t_end, span):
+    """Regulation figures over the last two or more whole limit cycles before t_end.
+
+    More cycles are taken where more than two end within span of the last one.
+    """
+    edges = waveform.last_edges(t, decision, LOGIC_LEVEL * vdd, t_end, SETTLED_CYCLES, span)
+    return regulation(t, out, edges, target)
+
+
+def settled_figures(t, out, decision, vdd, target, t_end, span):
+    """Settled regulation figures before t_end, with a plain window where the loop never skipped.
+
+    Where the decision never rose before t_end, the loop has not begun to skip and
+    the output is still rising: the mean over the last span before t_end is taken
+    instead, so it shows as a large error rather than no figure. A loop that has
+    begun to skip must have two whole limit cycles before t_end.
+    """
+    rises = waveform.crossings(t, decision, LOGIC_LEVEL * vdd, "rise")
+    if np.any(rises <= t_end):
+        return settled_regulation(t, out, decision, vdd, target, t_end, span)
+    mean, ripple = waveform.mean_and_ripple(t, out, t_end - span, t_end)
+    return {"mean_v": mean, "error_pct": abs(mean - target) / target * 100, "ripple_mv": ripple * 1e3,
+            "cycles": 0, "start": t_end - span, "end": t_end}
+
+
+def cycle_window(t, decision, vdd, t0, t1):
+    """First and last rising decision in [t0, t1], with the whole limit cycles between."""
+    return waveform.whole_cycles(t, decision, LOGIC_LEVEL * vdd, t0, t1)
 
 
 def decision_threshold(t, out, clock, decision, vdd, t0, t1, delay=5e-9):

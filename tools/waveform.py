@@ -86,6 +86,77 @@ def whole_cycles(t, marker, level, t_start, t_end):
     return Cycles(float(inside[0]), float(inside[-1]), int(inside.size - 1))
 
 
+def steady_edges(t, marker, level, t_from, skip=2):
+    """Rising marker crossings from the end of the skip-th cycle after the first high marker, to the last.
+
+    The first high marker is the marker at t_from if it is high there, else its
+    first rising crossing after t_from. Each cycle ends on the next rising crossing.
+    """
+    t, marker = _signals(t, marker)
+    t_from, skip = float(t_from), int(skip)
+    if not (t[0] <= t_from < t[-1]):
+        raise WaveformError(f"start {t_from:g} s lies outside the record [{t[0]:g}, {t[-1]:g}) s")
+    if skip < 1:
+        raise WaveformError(f"must skip at least one cycle, not {skip}")
+
+    # find the first high marker and the crossings after it
+    rises = crossings(t, marker, level, "rise")
+    if np.interp(t_from, t, marker) >= level:
+        first = t_from
+        later = rises[rises > t_from]
+    else:
+        after = rises[rises >= t_from]
+        if after.size == 0:
+            raise WaveformError(f"the marker never rises through {level:g} after {t_from:g} s")
+        first = after[0]
+        later = after[1:]
+
+    # open the window after the skipped cycles
+    edges = later[skip - 1:]
+    if edges.size < 2:
+        raise WaveformError(
+            f"{later.size} rising crossing(s) of {level:g} after the first high marker at {first:g} s, "
+            f"need {skip + 1} to close one cycle after skipping {skip}")
+    return edges
+
+
+def last_edges(t, marker, level, t_end, count=2, span=0.0):
+    """Rising marker crossings at or before t_end that close the last whole cycles.
+
+    The cycles are the last count, or more where the cycles that end within span
+    of the last crossing are more.
+    """
+    t, marker = _signals(t, marker)
+    t_end = float(t_end)
+    if not (t[0] < t_end <= t[-1]):
+        raise WaveformError(f"end {t_end:g} s lies outside the record ({t[0]:g}, {t[-1]:g}] s")
+    if int(count) < 1:
+        raise WaveformError(f"need at least one cycle, not {count}")
+    rises = crossings(t, marker, level, "rise")
+    rises = rises[rises <= t_end]
+    if rises.size < int(count) + 1:
+        raise WaveformError(f"{max(rises.size - 1, 0)} whole cycle(s) of the marker before {t_end:g} s, "
+                            f"need {int(count)}")
+    within = int(np.count_nonzero(rises >= rises[-1] - float(span))) - 1
+    return rises[-(max(int(count), within) + 1):]
+
+
+def cycle_ripples(t, v, edges):
+    """Peak-to-peak of v within each cycle between consecutive edges."""
+    t, v = _signals(t, v)
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise WaveformError(f"need at least two edges for a cycle, got {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("cycle edges are not strictly increasing")
+    _window(t, edges[0], edges[-1])
+    ripples = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        _, (values,) = _slice(t, [v], start, end)
+        ripples.append(values.max() - values.min())
+    return np.array(ripples)
+
+
 def mean_and_ripple(t, v, t0, t1):
     """Time-weighted mean and peak-to-peak of v over [t0, t1]."""
     t, v = _signals(t, v)
