@@ -9,7 +9,7 @@ CONFIG := signoff/boostpump.toml
 VVP := build/rtl/controller.vvp
 RTL := rtl/controller.sv rtl/controller_cosim.sv
 
-.PHONY: all rtl test test-python test-logic test-cosim layout layout-files rules crossings datasheet startup steady openloop trim model logic flow ci clean
+.PHONY: all rtl test test-python test-logic test-cosim layout layout-files rules crossings openloop-presets datasheet startup steady openloop trim model logic flow ci clean
 
 all: rtl
 
@@ -72,6 +72,18 @@ CROSSINGS := ss_hot,ff_cold_low,ss_res_bcs_cap_wcs,ff_res_wcs_cap_bcs
 
 crossings: rtl
 	signoff sim signoff/crossings.toml core openloop trim --corner $(CROSSINGS)
+
+# settled open-loop outputs and the starts that reach them, at every corner, outside CI
+SIGNOFF_CORNERS := tt,ss_cold,ff_hot,ff_cold
+PRESETS := build/signoff/presets
+PRESETS_RUN ?= make openloop-presets
+
+openloop-presets: rtl layout
+	signoff sim signoff/boostpump.toml openloop -j 2 --corner $(SIGNOFF_CORNERS) --out $(PRESETS)/whole
+	signoff sim signoff/pump_core.toml openloop -j 2 --corner $(SIGNOFF_CORNERS) --out $(PRESETS)/core
+	signoff sim signoff/crossings.toml core openloop -j 2 --corner $(CROSSINGS) --out $(PRESETS)/crossings
+	$(PYTHON) tools/openloop.py --run "$(PRESETS_RUN)" $(PRESETS)/whole/spec/openloop \
+	  $(PRESETS)/crossings/spec/openloop $(PRESETS)/core/spec/openloop $(PRESETS)/crossings/spec/core
 
 # datasheet plots and results table from the last whole sign-off run, named by RUN
 RUN ?= the last sign-off run

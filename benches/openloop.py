@@ -16,17 +16,24 @@ from tools.openloop import Preset  # noqa: E402
 # preset flying capacitors, so that each output meets its settled value when its pump starts.
 WHOLE = {
     "tt": Preset(1.14, 3.1069, 2.9142, "PENDING"),
+    "ss_cold": Preset(1.14, 3.0129, 2.7715, "PENDING"),
+    "ff_hot": Preset(1.14, 3.1627, 2.9303, "PENDING"),
+    "ff_cold": Preset(1.14, 3.1598, 2.9515, "PENDING"),
+    "ss_hot": Preset(1.14, 3.0668, 2.8939, "PENDING"),
+    "ff_cold_low": Preset(1.14, 3.1241, 2.9203, "PENDING"),
+    "ss_res_bcs_cap_wcs": Preset(1.14, 3.0960, 2.8970, "PENDING"),
+    "ff_res_wcs_cap_bcs": Preset(1.32, 3.5700, 3.3000, "PENDING"),
 }
 
 CORE = {
-    "tt": Preset(1.14, 2.9580, 2.9191, "PENDING"),
-    "ss_cold": Preset(1.14, 2.8505, 2.7865, "PENDING"),
-    "ff_hot": Preset(1.14, 2.9787, 2.9333, "PENDING"),
-    "ff_cold": Preset(1.14, 2.9907, 2.9559, "PENDING"),
-    "ss_hot": Preset(1.14, 2.9256, 2.8999, "PENDING"),
-    "ff_cold_low": Preset(1.14, 2.9611, 2.9250, "PENDING"),
-    "ss_res_bcs_cap_wcs": Preset(1.14, 2.9448, 2.9170, "PENDING"),
-    "ff_res_wcs_cap_bcs": Preset(1.32, 3.3713, 3.3114, "PENDING"),
+    "tt": Preset(1.14, 2.9596, 2.9205, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
+    "ss_cold": Preset(1.14, 2.8502, 2.8086, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
+    "ff_hot": Preset(1.14, 2.9802, 2.9342, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
+    "ff_cold": Preset(1.14, 2.9926, 2.9569, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
+    "ss_hot": Preset(1.14, 2.9266, 2.9030, "signoff sim signoff/crossings.toml core, commit a7112a1"),
+    "ff_cold_low": Preset(1.14, 2.9619, 2.9259, "signoff sim signoff/crossings.toml core, commit a7112a1"),
+    "ss_res_bcs_cap_wcs": Preset(1.14, 2.9445, 2.9245, "signoff sim signoff/crossings.toml core, commit a7112a1"),
+    "ff_res_wcs_cap_bcs": Preset(1.32, 3.3817, 3.3123, "signoff sim signoff/crossings.toml core, commit a7112a1"),
 }
 
 # Output time constant, 0.53 to 0.66 us in 3 us runs of either bench at every corner
@@ -66,7 +73,7 @@ def main(argv):
     drift = openloop.drift_mv(figures)
     lines = [f"{name} = {printed}" for name, (printed, _) in figures.items()]
     lines += [_figure("vout_drift_mv", abs(drift)), _figure("supply_v", vdd),
-              f"# last window less the one before: {drift:+.3f} mV",
+              f"# corner = {corner}", f"# last window less the one before: {drift:+.3f} mV",
               f"# preset VOUT {preset.vout:.4f} V and VWELL {preset.vwell:.4f} V, from {preset.run}"]
 
     # estimate the settled output and the start that reaches it

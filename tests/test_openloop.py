@@ -172,6 +172,9 @@ class SettledTest(unittest.TestCase):
 
 
 class PresetRowsTest(unittest.TestCase):
+    TEXT = LOG + ("vwell_v = 2.9\nvout_drift_mv = 3.867\nsupply_v = 1.14\n# corner = tt\n"
+                  "vout_settled_v = 2.9801\nvout_next_start_v = 2.9512\n")
+
     def write(self, folder, corner, text):
         os.makedirs(os.path.join(folder, corner))
         with open(os.path.join(folder, corner, "command.log"), "w") as handle:
@@ -179,10 +182,8 @@ class PresetRowsTest(unittest.TestCase):
 
     def test_rows(self):
         print("preset rows from bench runs")
-        text = LOG + ("vwell_v = 2.9\nvout_drift_mv = 3.867\nsupply_v = 1.14\n"
-                      "vout_settled_v = 2.9801\nvout_next_start_v = 2.9512\n")
         with tempfile.TemporaryDirectory() as folder:
-            self.write(folder, "tt", text)
+            self.write(folder, "tt_vdd_1.14", self.TEXT)
             out = io.StringIO()
             with redirect_stdout(out):
                 status = openloop.main([folder, "--run", "run C"])
@@ -197,6 +198,8 @@ class PresetRowsTest(unittest.TestCase):
             self.assertEqual(openloop.main([os.path.join(folder, "none"), "--run", "run C"]), 1)
             os.makedirs(os.path.join(folder, "empty", "ff_hot"))
             self.assertEqual(openloop.main([os.path.join(folder, "empty"), "--run", "run C"]), 1)
+            self.write(os.path.join(folder, "nocorner"), "tt", self.TEXT.replace("# corner = tt\n", ""))
+            self.assertEqual(openloop.main([os.path.join(folder, "nocorner"), "--run", "run C"]), 1)
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ WINDOW = re.compile(r"^\s*meas\s+tran\s+(\w+)\s+avg\s+v\(vout\)\s+from=(\S+)\s+t
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 FAILED = re.compile(r"^\s*meas\s+\w+\s+(\w+)\b.*\bfailed!\s*$", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/circuit/(\w+)\.sp\s*$", re.IGNORECASE)
+CORNER = re.compile(r"^# corner = (\S+)\s*$", re.MULTILINE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\w+)", re.IGNORECASE | re.MULTILINE)
 LAST = "vout_v"
 EARLIER = "vout_early_v"
@@ -132,18 +133,22 @@ def settled_estimate(last, earlier, windows, t_start, tau):
 
 
 def run_figures(folder):
-    """Figures of one finished bench run, from its command log."""
+    """Corner and figures of one finished bench run, from its command log."""
     path = os.path.join(folder, "command.log")
     if not os.path.isfile(path):
         raise OpenLoopError(f"{path} not found")
     with open(path, errors="replace") as handle:
-        figures, failed = deck_figures(handle.read())
+        text = handle.read()
+    figures, failed = deck_figures(text)
     if failed:
         raise OpenLoopError(f"{path}: measures {', '.join(failed)} failed")
     for name in (LAST, "vwell_v", "vout_drift_mv", "supply_v", "vout_settled_v", "vout_next_start_v"):
         if name not in figures:
             raise OpenLoopError(f"{path}: no {name}")
-    return {name: value for name, (_, value) in figures.items()}
+    corners = CORNER.findall(text)
+    if len(corners) != 1:
+        raise OpenLoopError(f"{path}: {len(corners)} corner lines, expected one")
+    return corners[0], {name: value for name, (_, value) in figures.items()}
 
 
 def main(argv=None):
@@ -155,12 +160,12 @@ def main(argv=None):
         for folder in args.folders:
             if not os.path.isdir(folder):
                 raise OpenLoopError(f"{folder} is not a folder")
-            corners = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
-            if not corners:
+            runs = sorted(name for name in os.listdir(folder) if os.path.isdir(os.path.join(folder, name)))
+            if not runs:
                 raise OpenLoopError(f"{folder} holds no run")
             print(f"# {folder}")
-            for corner in corners:
-                figures = run_figures(os.path.join(folder, corner))
+            for run in runs:
+                corner, figures = run_figures(os.path.join(folder, run))
                 print(f'    "{corner}": Preset({figures["supply_v"]:g}, {figures["vout_next_start_v"]:.4f}, '
                       f'{figures["vwell_v"]:.4f}, "{args.run}"),')
                 print(f'    # settled {figures["vout_settled_v"]:.4f} V, last window {figures[LAST]:.4f} V, '
