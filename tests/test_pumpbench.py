@@ -200,5 +200,97 @@ class StressLinesTest(unittest.TestCase):
                 pumpbench.stress_lines(raw, parse_listing(self.LISTING))
 
 
+class BlockDevicesTest(unittest.TestCase):
+    LISTING = "\n".join([
+        "\tlisting",
+        "     1 : three blocks",
+        "    10 : n.xdiv.xm1.nsg13_lv_nmos a b 0 0 xm1:sg13g2_lv_nmos_psp w= 1e-06 l= 1.3e-07",
+        "    11 : n.xcmp.xm2.nsg13_lv_pmos c d e e xm2:sg13g2_lv_pmos_psp w= 1e-06 l= 1.3e-07",
+        "    12 : n.xdiv.xm3.nsg13_hv_nmos f g 0 0 xm3:sg13g2_hv_nmos_psp w= 1e-06 l= 4.5e-07",
+        "    13 : n.xclk.xn0.nsg13_lv_nmos h i 0 0 xn0:sg13g2_lv_nmos_psp w= 1e-06 l= 1.3e-07",
+    ])
+
+    def test_named_blocks(self):
+        print("transistors of the named blocks only")
+        devices = parse_listing(self.LISTING)
+        names = [device.name for device in pumpbench.block_devices(devices, ("xdiv", "xcmp"))]
+        self.assertEqual(sorted(names), ["n.xcmp.xm2.nsg13_lv_pmos", "n.xdiv.xm1.nsg13_lv_nmos",
+                                         "n.xdiv.xm3.nsg13_hv_nmos"])
+
+    def test_empty_block(self):
+        devices = parse_listing(self.LISTING)
+        with self.assertRaises(pumpbench.BenchError):
+            pumpbench.block_devices(devices, ("xdiv", "xdrv"))
+
+
+def answered_clock(answers, delay=3e-9):
+    """Clock edges every 20 ns from 5 ns, each answered delay later."""
+    t = np.linspace(0, 20e-9 * len(answers) + 10e-9, 20001)
+    clock = np.zeros_like(t)
+    decision = np.zeros_like(t)
+    for index, answer in enumerate(answers):
+        edge = 5e-9 + 20e-9 * index
+        clock[(t >= edge) & (t < edge + 10e-9)] = VDD
+        decision[t >= edge + delay] = VDD if answer else 0.0
+    return t, clock, decision
+
+
+class ClockedDecisionsTest(unittest.TestCase):
+
+    def test_answers_in_order(self):
+        print("decisions after each clock edge, in order")
+        for answers in ((True, False), (False, True)):
+            t, clock, decision = answered_clock(answers)
+            result = pumpbench.clocked_decisions(t, clock, decision, VDD / 2, 6.25e-9)
+            self.assertEqual([high for _, high in result], list(answers))
+            self.assertAlmostEqual(result[1][0], 25e-9, delta=0.01e-9)
+
+    def test_late_answer(self):
+        print("an answer later than the read is the old one")
+        t, clock, decision = answered_clock((True, False), delay=8e-9)
+        result = pumpbench.clocked_decisions(t, clock, decision, VDD / 2, 6.25e-9)
+        self.assertEqual([high for _, high in result], [False, True])
+
+    def test_record_too_short(self):
+        t, clock, decision = answered_clock((True, False))
+        inside = t < 28e-9
+        with self.assertRaises(pumpbench.BenchError):
+            pumpbench.clocked_decisions(t[inside], clock[inside], decision[inside], VDD / 2, 6.25e-9)
+
+    def test_no_clock(self):
+        t, clock, decision = answered_clock((True, False))
+        with self.assertRaises(pumpbench.BenchError):
+            pumpbench.clocked_decisions(t, np.zeros_like(t), decision, VDD / 2, 6.25e-9)
+
+
+class DecisionDelaysTest(unittest.TestCase):
+    def test_known_delays(self):
+        print("delay from each clock edge to the decision")
+        t, clock, decision = answered_clock((True, False, True), delay=3e-9)
+        result = pumpbench.decision_delays(t, clock, decision, VDD / 2, 6.25e-9)
+        self.assertEqual(len(result), 3)
+        for _, delay in result:
+            self.assertAlmostEqual(delay, 3e-9, delta=0.01e-9)
+
+    def test_unchanged_decision(self):
+        print("no delay where the decision holds")
+        t, clock, decision = answered_clock((True, True, False), delay=2e-9)
+        delays = [delay for _, delay in pumpbench.decision_delays(t, clock, decision, VDD / 2, 6.25e-9)]
+        self.assertIsNone(delays[1])
+        self.assertAlmostEqual(delays[2], 2e-9, delta=0.01e-9)
+
+    def test_late_decision(self):
+        print("a decision after the window has no delay")
+        t, clock, decision = answered_clock((True, False), delay=7e-9)
+        delays = [delay for _, delay in pumpbench.decision_delays(t, clock, decision, VDD / 2, 6.25e-9)]
+        self.assertEqual(delays, [None, None])
+
+    def test_short_record(self):
+        t, clock, decision = answered_clock((True, False))
+        inside = t < 28e-9
+        with self.assertRaises(pumpbench.BenchError):
+            pumpbench.decision_delays(t[inside], clock[inside], decision[inside], VDD / 2, 6.25e-9)
+
+
 if __name__ == "__main__":
     unittest.main()

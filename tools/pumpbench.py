@@ -95,6 +95,49 @@ def own_devices(devices):
     return own
 
 
+def block_devices(devices, blocks):
+    """Transistors of the named top-level instances, each of which must hold some."""
+    found = {}
+    for device in devices:
+        parts = device.name.split(".")
+        if len(parts) > 2 and parts[1] in blocks:
+            found.setdefault(parts[1], []).append(device)
+    missing = [block for block in blocks if block not in found]
+    if missing:
+        raise BenchError(f"no transistor of {', '.join(missing)} in the listing")
+    return [device for block in blocks for device in found[block]]
+
+
+def clocked_decisions(t, clock, decision, level, delay):
+    """Decision read delay after each rising clock edge, as (edge time, high) pairs."""
+    edges = waveform.crossings(t, clock, level, "rise")
+    if edges.size == 0:
+        raise BenchError("the comparator clock never rose")
+    late = edges[edges + delay > t[-1]]
+    if late.size:
+        raise BenchError(f"the record ends {delay * 1e9:.2f} ns after the clock edge at {late[0] * 1e9:.3f} ns")
+    high = np.interp(edges + delay, t, decision) > level
+    return [(float(edge), bool(value)) for edge, value in zip(edges, high)]
+
+
+def decision_delays(t, clock, decision, level, window):
+    """Time from each rising clock edge to the decision's last crossing of level within window.
+
+    Returns (edge time, delay) pairs, with None where the decision did not cross.
+    """
+    edges = waveform.crossings(t, clock, level, "rise")
+    if edges.size == 0:
+        raise BenchError("the comparator clock never rose")
+    if edges[-1] + window > t[-1]:
+        raise BenchError(f"the record ends {window * 1e9:.2f} ns after the clock edge at {edges[-1] * 1e9:.3f} ns")
+    passes = waveform.crossings(t, decision, level, "both")
+    delays = []
+    for edge in edges:
+        inside = passes[(passes > edge) & (passes <= edge + window)]
+        delays.append((float(edge), float(inside[-1] - edge) if inside.size else None))
+    return delays
+
+
 def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
     """Stress, forward bias and, unless told not to, the lowest stage-1 node, as printed figures.
 
