@@ -245,6 +245,7 @@ class StressLinesTest(unittest.TestCase):
         figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
         self.assertAlmostEqual(float(figures["lv_max_v"]), 1.35, places=6)
         self.assertAlmostEqual(float(figures["lv_own_max_v"]), 1.2, places=6)
+        self.assertAlmostEqual(float(figures["lv_kit_max_v"]), 1.35, places=6)
         self.assertAlmostEqual(float(figures["hv_max_v"]), 2.5, places=6)
         self.assertAlmostEqual(float(figures["well_fwd_max_v"]), 0.6, places=6)
         self.assertAlmostEqual(float(figures["n1_min_v"]), 0.7, places=6)
@@ -257,9 +258,18 @@ class StressLinesTest(unittest.TestCase):
         figures = dict(line.split(" = ") for line in lines if not line.startswith("#"))
         self.assertAlmostEqual(float(figures["lv_max_v"]), 1.2, places=6)
         self.assertAlmostEqual(float(figures["lv_own_max_v"]), 1.2, places=6)
+        self.assertAlmostEqual(float(figures["lv_kit_max_v"]), 1.1, places=6)
+        self.assertIn("xbp.xctl", next(line for line in lines if line.startswith("# lv_kit_max_v")))
 
     def test_no_kit_cells(self):
         listing = "\n".join(self.LISTING.splitlines()[:-1])
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, self.NAMES)
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.stress_lines(raw, parse_listing(listing))
+
+    def test_only_kit_cells(self):
+        listing = "\n".join(self.LISTING.splitlines()[:2] + self.LISTING.splitlines()[-1:])
         with tempfile.TemporaryDirectory() as folder:
             raw = self.write(folder, self.NAMES)
             with self.assertRaises(pumpbench.BenchError):

@@ -140,6 +140,15 @@ def own_devices(devices):
     return own
 
 
+def kit_devices(devices):
+    """Transistors of the kit's interface cells alone."""
+    kit = [device for device in devices if KIT_CELLS in device.name]
+    if not kit or len(kit) == len(devices):
+        raise BenchError(f"{len(kit)} of {len(devices)} devices are in the kit's cells, "
+                         f"expected some but not all")
+    return kit
+
+
 def block_devices(devices, blocks):
     """Transistors of the named top-level instances, each of which must hold some."""
     found = {}
@@ -186,8 +195,8 @@ def decision_delays(t, clock, decision, level, window):
 def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
     """Stress, forward bias and, unless told not to, the lowest stage-1 node, as printed figures.
 
-    The lv stress is printed twice: over every device, and over the project's own
-    blocks alone (lv_own_max_v), without the kit's interface cells.
+    The lv stress is printed three times: over every device, over the project's own
+    blocks alone (lv_own_max_v) and over the kit's interface cells alone (lv_kit_max_v).
     """
     results = device_stress(raw, devices, t0, t1, STAGE1_NODES if stage_nodes else ())
     names = (("lv_max_v", "lv_max_v"), ("hv_max_v", "hv_max_v"),
@@ -196,7 +205,9 @@ def stress_lines(raw, devices, t0=None, t1=None, stage_nodes=True):
         names += (("node_min_v", "n1_min_v"),)
     lines = _peak_lines(results, names)
     own = device_stress(raw, own_devices(devices), t0, t1)
-    return lines + _peak_lines(own, (("lv_max_v", "lv_own_max_v"),))
+    kit = device_stress(raw, kit_devices(devices), t0, t1)
+    return (lines + _peak_lines(own, (("lv_max_v", "lv_own_max_v"),))
+            + _peak_lines(kit, (("lv_max_v", "lv_kit_max_v"),)))
 
 
 def forward_lines(raw, devices, t0, t1, printed):
