@@ -81,8 +81,9 @@ rules: layout
 # each block's shortest bench at the crossings of the corners, outside CI
 CROSSINGS := ss_hot,ff_cold_low,ss_res_bcs_cap_wcs,ff_res_wcs_cap_bcs
 
-crossings: rtl
-	signoff sim signoff/crossings.toml core openloop trim --corner $(CROSSINGS)
+crossings: setup rtl layout
+	@echo "make: every bench of signoff/crossings.toml at $(CROSSINGS), about an hour on 8 cores"
+	signoff sim signoff/crossings.toml core openloop trim startup steady --corner $(CROSSINGS)
 
 # settled open-loop outputs and the starts that reach them, at every corner, outside CI
 SIGNOFF_CORNERS := tt,ss_cold,ff_hot,ff_cold

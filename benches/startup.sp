@@ -54,6 +54,9 @@ sdis vout 0 0 en_source discharge
 .tran 0.1n {t_stop} 0 0.1n uic
 
 .control
+* restore ngspice's own trtol of 7, which the co-simulation bridges cut to 1 for the
+* whole circuit; at the 0.1 ns step cap this costs about 30 % less CPU
+set xtrtol=7
 save nointernals
 run
 shell sh $ROOT/tools/ngspice_cpu.sh

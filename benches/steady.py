@@ -68,6 +68,9 @@ bload vout 0 i={{10u}}*tanh(v(vout)/0.05)
 .tran 0.1n {t_stop} 0 0.1n
 
 .control
+* restore ngspice's own trtol of 7, which the co-simulation bridges cut to 1 for the
+* whole circuit; at the 0.1 ns step cap this costs about 30 % less CPU
+set xtrtol=7
 save nointernals
 run
 rusage totalcputime

@@ -109,6 +109,9 @@ vlevel vout 0 {levels}
 .tran 0.1n {t_stop} 0 0.1n
 
 .control
+* restore ngspice's own trtol of 7, which the co-simulation bridges cut to 1 for the
+* whole circuit; at the 0.1 ns step cap this costs about 30 % less CPU
+set xtrtol=7
 save v(vout) i(vma) i(vmb) i(vsup) v(pl2a) v(pl2b)
 run
 write blocks.raw
