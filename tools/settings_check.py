@@ -15,15 +15,17 @@ BENCH_OPTIONS = ".option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol
 BENCH_TRAN = ".tran 0.1n {t_stop} 0 0.1n"
 TIGHT_OPTIONS = ".option method=gear chgtol=1e-13 reltol=1e-4 abstol=1e-10 vntol=1e-5"
 TIGHT_TRAN = ".tran 0.05n {t_stop} 0 0.05n"
+BENCH_TRTOL = "set xtrtol=7\n"
 LIMITS = {"mean_v": 2e-3, "ripple_mv": 5.0, "threshold_v": 2e-3}
 
 
 def tightened(text):
     t_stop = f"{steady.T_STOP}"
     bench_tran = BENCH_TRAN.format(t_stop=t_stop)
-    if BENCH_OPTIONS not in text or bench_tran not in text:
+    if BENCH_OPTIONS not in text or bench_tran not in text or BENCH_TRTOL not in text:
         raise pumpbench.BenchError("the steady deck no longer holds the settings that this check compares")
-    return text.replace(BENCH_OPTIONS, TIGHT_OPTIONS).replace(bench_tran, TIGHT_TRAN.format(t_stop=t_stop))
+    text = text.replace(BENCH_OPTIONS, TIGHT_OPTIONS).replace(bench_tran, TIGHT_TRAN.format(t_stop=t_stop))
+    return text.replace(BENCH_TRTOL, "")
 
 
 def main():

@@ -77,16 +77,24 @@ A start-up run of edd29b1 cost about 115 CPU s per simulated microsecond with th
 - The trim search takes 15 to 25 CPU s a die at ss_cold and ff_hot (`signoff sim signoff/boostpump.toml
   trim --corner ss_cold,ff_hot --samples 2`).
 
-The simulator settings are those of the landed benches: gear, reltol 5e-4, a 0.1 ns step cap and
-ngspice's own trtol. Two cheaper settings were tried and dropped, so no setting changed and no
-comparison against tight settings was needed. `tools/settings_check.py` is kept for the next change.
+The simulator settings are gear, reltol 5e-4 and a 0.1 ns step cap. `tools/settings_check.py` runs
+the steady deck under these settings and under tight ones (reltol 1e-4, a 0.05 ns cap and the
+reduced trtol) and prints how far the figures moved.
 
 - A 0.3 ns step cap. The steady bench at tt stopped with "timestep too small" 2.47 us into its run,
   with the comparator latch regenerating inside one 0.3 ns step. The start-up bench at ss_cold stopped
-  the same way 4.07 us into its run.
+  the same way 4.07 us into its run. The cap stays at 0.1 ns.
 - trtol. The co-simulation bridges are XSPICE devices, so ngspice cuts trtol from 7 to 1 for the whole
-  circuit ("Reducing trtol to 1 for xspice 'A' devices"). `set xtrtol=7` cut the iterations by 40 %
-  at a 0.3 ns cap and the CPU of a 3 us steady run at tt by 25 % at a 0.1 ns cap (266 s against
-  353 s, decks `sA.sp` and `sB.sp` run by hand beside each other). At a 0.3 ns cap it stopped the
-  steady bench 0.57 us into its run and the start-up bench at ss_cold 4.2 us into its run. A void run
-  fails CI, so trtol stays at ngspice's own value.
+  circuit ("Reducing trtol to 1 for xspice 'A' devices"). At a 0.3 ns cap `set xtrtol=7` stopped the
+  steady bench 0.57 us into its run and the start-up bench at ss_cold 4.2 us into its run. At the 0.1
+  ns cap it runs through, and the whole-circuit benches now set it. Each pair below ran side by side
+  at tt on the extracted core (`signoff sim signoff/boostpump.toml startup --corner tt --at
+  range_sel=1` and `steady --at range_sel=0`, commit 11925fd and the same decks without the setting):
+
+| Bench | trtol 1 | xtrtol 7 |
+|---|---|---|
+| start-up, 2.6 V range | 713 CPU s, error 0.372 %, settling 1.903 us, hv 2.873 V | 504 CPU s, error 0.324 %, settling 1.903 us, hv 2.881 V |
+| steady, 2.0 V range | 574 CPU s, error 0.320 %, ripple 47.47 mV, 54.45 uW | 378 CPU s, error 0.313 %, ripple 47.51 mV, 54.44 uW |
+
+  Whether any run stops with it is shown by the sign-off runs in CI and by the crossings
+  (doc/crossings.rst).
