@@ -193,3 +193,87 @@ model bench (a run that stops early, a missing trace, an output that never settl
 treatment of both clock edges and of the reset, and the 5 % derate. The planted small C2 was checked
 in the model alone with every packet cut to a fifth: the 2.6 V range never settles and the 2.0 V
 range settles in 8.4 us, so the fault is caught by the 2.6 V range.
+
+
+Review after the specification stood
+------------------------------------
+
+The circuit that met the specification at three corners was reviewed from its netlists, the waveforms
+of a clean-clone CI run and two extra start-up runs at 1.32 V and -20 C. Each case below was shown in
+those waveforms. The wells, the disable and the start-up lead are the next work on the circuit, and
+their findings point at open items in ``signoff/pending`` until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 38 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The project's own lv devices passed every rail by about 90 mV (1.294, 1.252 and 1.415 V at tt,
+       ss_cold and ff_hot): the auxiliary driver's last delay step and C2 plate buffer, and the core's
+       enable inverter.
+     - high
+     - Both phase drivers, the precharge-gate buffers, the core's enable inverter and the divider's
+       select receivers are sg13_hv. The comparator runs from a local rail with an hv clock receiver.
+       The own-block rows gate at 1.32 V.
+     - lv_stress_own_startup and lv_stress_own_steady at every corner; lv_stress_own_comparator
+   * - After EN falls, the hold takes VWELL to VDD while VOUT decays with its load, so each output
+       switch's drain forward-biases for microseconds. The bench's ideal discharge switch hides it.
+     - high
+     - Not built yet: a passive VWELL selector and a discharge of the IP's own.
+     - open items disable_discharge and disable_holds
+   * - The auxiliary precharge switch's self-selected well lags its source by a threshold on the first
+       auxiliary boost (0.83 to 0.85 V), and the isolated p-wells of the control-inverter NMOS reach
+       0.80 to 1.02 V, which no row judged.
+     - high
+     - Not built yet: wells that move with or ahead of their highest terminal, p-wells at or below both
+       terminals.
+     - startup_well_forward and steady_well_forward (open); open item nmos_pwell_forward
+   * - The steady window opened on the start-up burst: 107.7 mV of ripple printed at ff_hot in the
+       2.0 V range, 65 to 66 mV in every later limit cycle.
+     - medium
+     - The window opens after the second limit cycle that follows the first high decision, spans at
+       least 2 us, and the ripple is the worst single limit cycle (design failure note on the steady
+       window).
+     - steady ripple_mv and error_pct at every corner, with the measurement's own tests
+   * - The hv rows never ran at their worst corner: 3.207 V at 1.32 V and -20 C with large capacitors,
+       3.314 V on the schematic core at ff_hot, in the auxiliary lead.
+     - medium-high
+     - A fourth corner, ff_cold, at which every row runs. The lead itself changes with the wells.
+     - hv_stress_startup at ff_cold; open item schematic_hv_stress
+   * - A precharge gate kicked the kit buffer that drives it to 1.373 V at ff_hot.
+     - medium
+     - hv precharge-gate buffers in each phase driver, so the kit buffers drive only hv gates.
+     - lv_stress_kit_startup and lv_stress_kit_steady against the lone cells of the kitcells bench
+   * - The open-loop output still moved 15 mV between its last two windows at ss_cold, and 57 to
+       162 mV at the crossings.
+     - low
+     - Each open-loop run starts from a preset near its settled value at its corner, and fails unless
+       its last two windows agree within 2 mV.
+     - open_loop_settled at every corner and crossing
+   * - The comparator's clock came from a kit buffer that reaches 1.346 V, straight onto lv devices.
+     - medium-high
+     - An hv clock receiver on the comparator's local rail. The decision still comes within 4.2 ns of
+       the clock at ss_cold.
+     - lv_stress_own_comparator and comparator_delay at every corner
+   * - The auxiliary N1 sags 0.6 V below VDD in the lead, and the precharge switches' wells sit on it.
+     - high
+     - Not built yet: a load-free well node per branch.
+     - startup_well_forward (open)
+   * - A disable strands N2 and the output-switch gates above VWELL.
+     - high
+     - Not built yet: the main N1 and N2 held at VDD while stopped, and a gate selector on each output
+       switch.
+     - open item disable_holds
+   * - A re-enable with VOUT high drains it through the held N2.
+     - medium
+     - Not built yet: the gate selector above, and a 100 ns EN pulse in the start-up bench.
+     - open item en_pulse_dip
+   * - The fourth corner and a drawn divider would break the CI budget.
+     - medium
+     - The whole-circuit benches run at ngspice's own trtol (about 30 % less CPU), the open-loop runs
+       start near their settled value and run 1.2 us, and the divider keeps its schematic in the
+       whole-circuit and trim benches.
+     - the CI time and each bench's CPU time, printed by ``.ci/run``; open item longest_run_time
