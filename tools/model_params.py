@@ -88,15 +88,15 @@ rrange range_source range 1k
 * controller, phase drivers and pump core wired as in the top level, without the loop
 * The pattern controller ignores its decision input, and 5 fF stands for the comparator's clock pin.
 xctl vddd 0 clk rst_n en range 0 ph_a ph_b pr_a pr_b aph_a aph_b apr_a apr_b cmp_clk controller_io vddd={vddd}
-xdm ph_a ph_b pl1a pl1b pl2a pl2b vdd 0 phase_driver k=1
-xda aph_a aph_b apl1a apl1b apl2a apl2b vdd 0 phase_driver k=0.25
-xcore vdd 0 vouta voutb vout vwell en pl1a pl1b pl2a pl2b pr_a pr_b apl1a apl1b apl2a apl2b apr_a apr_b
+xdm ph_a ph_b pr_a pr_b pl1a pl1b pl2a pl2b prga prgb vdd 0 phase_driver k=1
+xda aph_a aph_b apr_a apr_b apl1a apl1b apl2a apl2b aprga aprgb vdd 0 phase_driver k=0.25 early=0.6 late=2.0 last=0.55
+xcore vdd 0 vouta voutb vout vwell en pl1a pl1b pl2a pl2b prga prgb apl1a apl1b apl2a apl2b aprga aprgb
 + n1a n1b n2a n2b an1a an1b an2a an2b aw1a aw1b aw2a aw2b awoa awob ga gb pump_core
 vma vouta vout 0
 vmb voutb vout 0
 xloads 0 vwell pl1a pl1b pl2a pl2b apl1a apl1b apl2a apl2b n1a n1b n2a n2b an1a an1b an2a an2b
 + aw1a aw1b aw2a aw2b awoa awob ga gb pump_core_loads
-xwire pl1a pl1b pl2a pl2b apl1a apl1b apl2a apl2b 0 plate_wiring
+xwire pl1a pl1b pl2a pl2b apl1a apl1b apl2a apl2b prga prgb aprga aprgb 0 plate_wiring
 ccmp cmp_clk 0 5f
 
 * output held at each level in turn
