@@ -88,10 +88,12 @@ that is not built yet points at its open item in ``signoff/pending``.
    * - The lv drivers and the comparator run from a supply that may reach 1.32 V, the lv limit, so any
        overshoot on a switching node breaks it.
      - high
-     - Still open. The delay cells no longer kick their outputs (design failure note on lv nodes above
-       their supply), but a lone kit buffer and inverter reach 1.346 V on a 1.32 V supply at ff_hot,
-       and the controller's interface cells are kit cells. The drivers stay lv, because hv drivers
-       were estimated to add about 80 uW of switching power against a 130 uW budget.
+     - Partly. Both phase drivers and the precharge-gate buffers are sg13_hv since commit e237fab, so
+       the kit buffers drive only hv gates (design failure note on the phase drivers in sg13_hv). The
+       analog power at tt rose from 70.7 uW (CI of commit baff186) to 97.9 uW (steady bench at tt,
+       2.6 V range). The comparator is still lv and reaches 1.364 V at ff_cold and 1.370 V at
+       ff_hot in start-up, and a lone kit buffer and inverter reach 1.346 V on a 1.32 V supply at
+       ff_hot.
      - startup and steady lv stress at ff_hot (open); kitcells; lv_own_max_v
    * - Start-up forward-biases the wells before VWELL and the auxiliary nodes are up, and nothing fails.
      - medium

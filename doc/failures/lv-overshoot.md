@@ -35,6 +35,9 @@ range_sel=0`, commit 41fee1f). The main switch wells sit on the auxiliary nodes,
 move those nodes, which pull the small plate below VSS through the auxiliary C2. A driver of twice the
 size moved the maximum to the last sequence step (1.410 V) and was not kept.
 
+The phase drivers have been sg13_hv since commit e237fab, and the worst own lv device is now in the
+comparator (design failure note on the phase drivers in sg13_hv).
+
 ## The kit's cells
 
 The `kitcells` bench drives a lone sg13g2_buf_2 and a lone sg13g2_inv_1 with the 100 ps edges of the
