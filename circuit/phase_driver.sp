@@ -27,7 +27,7 @@ xnb m b vss vss sg13_hv_nmos w={wn} l=0.45u
 .subckt phase_driver pha phb pra prb pl1a pl1b pl2a pl2b prga prgb vdd vss k=1 early=1 late=1 last=1
 * sequence steps of each group
 * At tt (1.14 V) the main plates cross mid-rail about 3.3, 5.0, 6.9 and 8.7 ns
-* after a phase edge, and at ss_cold about 4.3, 6.2, 8.8 and 10.9 ns. The C2
+* after a phase edge, and at ss_cold about 4.3, 6.1, 8.8 and 10.9 ns. The C2
 * buffer has one stage more than the C1 buffer, which sets most of the first
 * gap. The last step holds the partner C1 low after its C2 falls, so the falling
 * C2 node lets the output switch conduct before the partner refills it.
@@ -59,7 +59,7 @@ xg1b b4 phb g1b vdd vss pd_nand wp={2u*k} wn={2u*k}
 xg2a b3 b1 h2a vdd vss pd_nand wp={2u*k} wn={2u*k}
 
 * C1 plate buffers
-* The last stage gives 10-90 % edges of 0.89 ns rising and 0.53 ns falling at
+* The last stage gives 10-90 % edges of 0.91 ns rising and 0.53 ns falling at
 * ss_cold, into C1 in series with C2 plus the bottom plate and wiring. The middle
 * stage has a wide NMOS, so the large PMOS turns on within a short edge.
 xp1a1 g1a p1a1 vdd vss pd_inv wp={10u*k} wn={4u*k}
@@ -70,7 +70,7 @@ xp1b2 p1b1 p1b2 vdd vss pd_inv wp={40u*k} wn={35u*k}
 xp1b3 p1b2 pl1b vdd vss pd_inv wp={260u*k} wn={90u*k}
 
 * C2 plate buffers
-* The last stage is wider than its 0.35 ns edges at ss_cold need, because it
+* The last stage is wider than its 0.34 ns edges at ss_cold need, because it
 * carries the output transfer while the plate is high.
 xp2a1 h2a p2a1 vdd vss pd_inv wp={4u*k} wn={2u*k}
 xp2a2 p2a1 p2a2 vdd vss pd_inv wp={16u*k} wn={6u*k}
