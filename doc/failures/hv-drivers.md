@@ -90,6 +90,12 @@ with the start-up command of the table above.
 | 1 | hv drivers and precharge-gate buffers, auxiliary driver scaled by k alone | 1.375 V, comparator xmcn | 1.370 V, comparator xmro1 |
 | 2 | auxiliary driver retimed (commit e237fab) | 1.364 V, comparator xmcn | 1.370 V, comparator xmro1 |
 
+In the steady bench at ff_hot the own blocks reach 1.362 V in the 2.0 V range and 1.361 V in the
+2.6 V range, both at the comparator's xmcn (`signoff sim signoff/boostpump.toml steady --corner
+ff_hot --at range_sel=0 -j 1`, and range_sel=1, commit e237fab), against 1.414 and 1.415 V in CI of
+commit baff186. The same runs gave a steady well forward bias of 0.503 and 0.493 V (0.565 and
+0.553 V before) and analog power of 80.5 and 111.2 uW.
+
 The start-up well forward bias, an open item, was 0.892 V at tt (0.849 V in CI of commit baff186),
 0.989 V at ff_cold (0.955 V on commit fbca5dd) and 0.808 V at ff_hot (0.836 V in CI of commit
 baff186), each at the well selector of an auxiliary precharge switch during the lead.
