@@ -15,25 +15,25 @@ from tools.openloop import Preset  # noqa: E402
 # controller's lead, and the core starts it below by what the first cycles deliver from the
 # preset flying capacitors, so that each output meets its settled value when its pump starts.
 WHOLE = {
-    "tt": Preset(1.14, 3.1069, 2.9142, "PENDING"),
-    "ss_cold": Preset(1.14, 3.0129, 2.7715, "PENDING"),
-    "ff_hot": Preset(1.14, 3.1627, 2.9303, "PENDING"),
-    "ff_cold": Preset(1.14, 3.1598, 2.9515, "PENDING"),
-    "ss_hot": Preset(1.14, 3.0668, 2.8939, "PENDING"),
-    "ff_cold_low": Preset(1.14, 3.1241, 2.9203, "PENDING"),
-    "ss_res_bcs_cap_wcs": Preset(1.14, 3.0960, 2.8970, "PENDING"),
-    "ff_res_wcs_cap_bcs": Preset(1.32, 3.5700, 3.3000, "PENDING"),
+    "tt": Preset(1.14, 3.0971, 2.8842, "make openloop-presets, commit 09d2d9f"),
+    "ss_cold": Preset(1.14, 3.0363, 2.8122, "make openloop-presets, second pass, commit 09d2d9f"),
+    "ff_hot": Preset(1.14, 3.1660, 2.9147, "make openloop-presets, commit 09d2d9f"),
+    "ff_cold": Preset(1.14, 3.1541, 2.9354, "make openloop-presets, commit 09d2d9f"),
+    "ss_hot": Preset(1.14, 3.0792, 2.8558, "make openloop-presets, commit 09d2d9f"),
+    "ff_cold_low": Preset(1.14, 3.1147, 2.9044, "make openloop-presets, commit 09d2d9f"),
+    "ss_res_bcs_cap_wcs": Preset(1.14, 3.1123, 2.8876, "make openloop-presets, commit 09d2d9f"),
+    "ff_res_wcs_cap_bcs": Preset(1.32, 3.4500, 3.4500, "settled 3.353 V in make openloop-presets, commit 09d2d9f, plus the lead drain, with VWELL at VOUT"),
 }
 
 CORE = {
-    "tt": Preset(1.14, 2.9596, 2.9205, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
-    "ss_cold": Preset(1.14, 2.8502, 2.8086, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
-    "ff_hot": Preset(1.14, 2.9802, 2.9342, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
-    "ff_cold": Preset(1.14, 2.9926, 2.9569, "signoff sim signoff/pump_core.toml openloop, commit a7112a1"),
-    "ss_hot": Preset(1.14, 2.9266, 2.9030, "signoff sim signoff/crossings.toml core, commit a7112a1"),
-    "ff_cold_low": Preset(1.14, 2.9619, 2.9259, "signoff sim signoff/crossings.toml core, commit a7112a1"),
-    "ss_res_bcs_cap_wcs": Preset(1.14, 2.9445, 2.9245, "signoff sim signoff/crossings.toml core, commit a7112a1"),
-    "ff_res_wcs_cap_bcs": Preset(1.32, 3.3817, 3.3123, "signoff sim signoff/crossings.toml core, commit a7112a1"),
+    "tt": Preset(1.14, 2.9319, 2.8919, "make openloop-presets, commit 09d2d9f"),
+    "ss_cold": Preset(1.14, 2.8882, 2.8334, "make openloop-presets, commit 09d2d9f"),
+    "ff_hot": Preset(1.14, 2.9552, 2.9178, "make openloop-presets, commit 09d2d9f"),
+    "ff_cold": Preset(1.14, 2.9750, 2.9380, "make openloop-presets, commit 09d2d9f"),
+    "ss_hot": Preset(1.14, 2.9185, 2.8590, "make openloop-presets, commit 09d2d9f"),
+    "ff_cold_low": Preset(1.14, 2.9414, 2.9042, "make openloop-presets, commit 09d2d9f"),
+    "ss_res_bcs_cap_wcs": Preset(1.14, 2.9577, 2.8926, "make openloop-presets, commit 09d2d9f"),
+    "ff_res_wcs_cap_bcs": Preset(1.32, 3.3533, 3.2983, "make openloop-presets, commit 09d2d9f"),
 }
 
 # Output time constant, 0.53 to 0.66 us in 3 us runs of either bench at every corner

@@ -108,6 +108,35 @@ precharges on and ties VWELL to VDD, so the output decays with its load. A diode
 VOUT keeps the well within 3.3 V of the output while it does. A new enable repeats the start-up
 sequence from whatever level VOUT has reached.
 
+Device classes
+~~~~~~~~~~~~~~
+
+Every device that drives a plate, a precharge gate, a switch gate or a well, or meets a node that a
+plate or a well can move, is an sg13_hv device. The lv devices are those that carry at most the
+supply and need offset, speed or area.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Devices
+   * - sg13_hv
+     - pump switches and their control inverters, both phase drivers, the precharge-gate buffers, the
+       core's enable inverter, the divider's select receivers and the comparator's clock receiver
+   * - sg13_lv
+     - the comparator's input pair, latch and output stage, and the divider's tap switches
+   * - kit cells on VDDD
+     - the controller and its interface buffers, which drive only hv gates of the analog blocks
+
+The comparator runs from a local rail, VL, which an hv PMOS drops from VDD by the comparator's own
+current and 1.9 pF holds. VL sits 0.09 to 0.39 V below VDD over the corners, so the clock kicks on
+the comparator's inner nodes stay below 1.32 V. CMP_CLK reaches the comparator only through its hv
+receiver, and the decision still comes within 4.2 ns of the clock at ss_cold.
+
+The divider's select receivers run from VDD itself. Each lv tap switch then has one pair at the full
+supply while its select is steady, and a select pin that moves with a fast edge at 1.32 V puts that
+pair past 1.32 V (open item in ``signoff/pending``). The pins are static in use.
+
 Real-number model
 -----------------
 
