@@ -7,11 +7,10 @@ against the opposite resistor and capacitor corners. CI does not run them. You r
 
    make crossings
 
-which runs ``signoff sim signoff/crossings.toml core openloop trim`` at the four crossings below.
-The start-up bench, also listed there, is run on its own because it takes about 14 CPU minutes a
-run (see the end of this page). The pump core is the drawn one, extracted, as in the sign-off of the whole pump. The figures below come
-from that command on commit 41fee1f, whose open-loop decks start VOUT at 2.85 V (whole circuit) and
-3.0 V (core alone).
+which runs every bench of ``signoff/crossings.toml`` (core, openloop, trim, startup and steady) at
+the four crossings below with the CI settings, about 12,000 CPU s. The pump core is the drawn one,
+extracted, as in the sign-off of the whole pump. The figures below come from that command on
+commit af4b455 (the circuit and benches of every later commit up to c1362d8 are the same).
 
 .. list-table:: Corners
    :header-rows: 1
@@ -50,98 +49,116 @@ from that command on commit 41fee1f, whose open-loop decks start VOUT at 2.85 V 
 Results
 -------
 
-Every run finished, and every figure met its limit. No run stopped with "timestep too small".
+Every one of the 36 runs finished, and no run stopped with "timestep too small". Every row of the
+configuration was met except one: at ff_res_wcs_cap_bcs the whole circuit's open-loop output was
+still rising by 57 mV between its last two windows (open item crossing_open_loop_settled in
+``signoff/pending``). Its figure, 3.241 V, lies below the settled value.
 
-.. list-table::
+.. list-table:: Open loop and trim
    :header-rows: 1
 
-   * - Bench
+   * - Figure
      - ss_hot
      - ff_cold_low
      - ss_res_bcs_cap_wcs
      - ff_res_wcs_cap_bcs
      - Limit
    * - Core and phase drivers, open-loop output at 10 uA
-     - 2.955 V
-     - 2.986 V
-     - 2.972 V
-     - 3.361 V
+     - 2.937 V
+     - 2.960 V
+     - 2.977 V
+     - 3.374 V
      - at least 2.8 V
+   * - same, last two windows apart
+     - 0.04 mV
+     - 0.07 mV
+     - 0.07 mV
+     - 0.35 mV
+     - at most 2 mV
    * - Whole circuit, open-loop output at 10 uA
-     - 2.863 V
-     - 2.891 V
-     - 2.884 V
-     - 3.187 V
+     - 2.923 V
+     - 2.944 V
+     - 2.959 V
+     - 3.241 V
      - at least 2.8 V
-   * - Threshold after trim, 2.0 V range (nominal die)
-     - 0.96 %
-     - 0.95 %
-     - 1.09 %
-     - 0.87 %
+   * - same, last two windows apart
+     - 0.67 mV
+     - 0.22 mV
+     - 0.40 mV
+     - 57.4 mV
+     - at most 2 mV
+   * - Threshold after trim, 2.0 / 2.6 V range (nominal die)
+     - 1.05 / 0.72 %
+     - 1.05 / 0.77 %
+     - 1.20 / 0.74 %
+     - 0.91 / 0.63 %
      - at most 3 %
-   * - Threshold after trim, 2.6 V range (nominal die)
-     - 0.60 %
-     - 0.61 %
-     - 0.59 %
-     - 0.58 %
-     - at most 3 %
 
-In all eight trim runs the search chose code 0, so the untrimmed and trimmed thresholds are the same.
-The whole-circuit open-loop output was still rising at the end of each 1.6 us run (its mean over
-1.2 to 1.6 us lies 57 to 162 mV above its mean over 0.8 to 1.2 us), so the figures above lie under
-the settled values. The core alone had settled to within 7 mV, except at ff_res_wcs_cap_bcs, where it
-was still rising by 38 mV.
-
-Start-up at the crossings
--------------------------
-
-The whole-circuit start-up bench was run once at the four crossings in both ranges with
-``signoff sim signoff/crossings.toml startup`` on commit f29ad08 (extracted core). Seven of the eight
-runs finished and met the error and hv stress limits. The run at ff_cold_low in the 2.0 V range
-stopped with "timestep too small" 2.87 us into its run, after the output had settled, and stopped at
-the same point when run again. With reltol 1e-4 instead of 5e-4 the same deck ran through on commit
-34e0f4c: error 0.40 %, settling 1.53 us, hv stress 2.760 V, lv stress 1.228 V and well forward bias
-0.858 V (design failure note on the step cap). The table gives that run in place of the stopped one.
-
-.. list-table::
+.. list-table:: Start-up and steady state, 2.0 / 2.6 V range
    :header-rows: 1
 
-   * - Figure, 2.0 / 2.6 V range
+   * - Figure
      - ss_hot
      - ff_cold_low
      - ss_res_bcs_cap_wcs
      - ff_res_wcs_cap_bcs
      - Limit
-   * - Settled error
-     - 0.67 / 0.37 %
-     - 0.40 / 0.57 %
-     - 0.55 / 0.35 %
-     - 0.08 / 0.03 %
+   * - Start-up error
+     - 0.65 / 0.54 %
+     - 0.72 / 0.65 %
+     - 0.93 / 0.47 %
+     - 0.05 / 0.01 %
      - at most 3 %
    * - Settling from enable into 3 %
-     - 1.63 / 2.20 us
-     - 1.53 / 2.05 us
-     - 1.58 / 2.10 us
-     - 1.33 / 1.68 us
+     - 1.76 / 2.31 us
+     - 1.63 / 2.16 us
+     - 1.82 / 2.19 us
+     - 1.38 / 1.73 us
      - 10 us (model row)
-   * - Largest hv terminal pair
-     - 2.771 / 2.680 V
-     - 2.760 / 2.760 V
-     - 2.879 / 2.750 V
-     - 3.104 / 3.104 V
+   * - Steady error after trim
+     - 0.69 / 0.38 %
+     - 0.59 / 0.52 %
+     - 0.84 / 0.42 %
+     - 0.15 / 0.07 %
+     - at most 3 %
+   * - Ripple, worst limit cycle
+     - 45.5 / 59.5 mV
+     - 43.9 / 34.4 mV
+     - 47.4 / 69.4 mV
+     - 55.7 / 64.9 mV
+     - at most 160 mV
+   * - Largest hv terminal pair, start-up / steady
+     - 2.789 / 2.380 V
+     - 2.762 / 2.205 V
+     - 2.882 / 2.883 V
+     - 3.128 / 2.535 V
      - at most 3.3 V
-   * - Largest lv terminal pair
-     - 1.240 / 1.240 V
-     - 1.228 / 1.227 V
-     - 1.238 / 1.238 V
-     - 1.424 / 1.425 V
+   * - Largest lv pair of the project's own blocks, start-up / steady
+     - 1.148 / 1.147 V
+     - 1.149 / 1.148 V
+     - 1.147 / 1.146 V
+     - 1.355 / 1.333 V
      - at most 1.32 V (open)
-   * - Well forward bias after the supply ramp (own row)
-     - 0.745 / 0.745 V
-     - 0.858 / 0.858 V
-     - 0.779 / 0.779 V
-     - 0.931 / 0.931 V
+   * - Largest lv pair of the kit's interface cells, start-up / steady
+     - 1.185 / 1.181 V
+     - 1.180 / 1.176 V
+     - 1.190 / 1.184 V
+     - 1.373 / 1.363 V
+     - at most 1.32 V (open)
+   * - PMOS well forward bias, start-up after the ramp / steady (own rows)
+     - 0.760 / 0.400 V
+     - 0.940 / 0.341 V
+     - 0.871 / 0.404 V
+     - 0.907 / 0.411 V
      - at most 0.4 V (open)
+   * - Analog power, 2.0 / 2.6 V range
+     - 67.7 / 108.9 uW
+     - 73.4 / 107.0 uW
+     - 69.7 / 103.4 uW
+     - 86.7 / 108.6 uW
+     - reported (130 uW at tt)
 
-The lv and well forward-bias figures repeat what the sign-off corners show and stay open for the same
-reasons (design failure notes on lv nodes above their supply and on the well forward bias).
+The lv and well figures miss at the 1.32 V crossing for the reasons that they miss at ff_hot and
+ff_cold (design failure notes on the comparator rail, the divider select decode and the well forward
+bias). Every start-up run cost 488 to 576 CPU s and every steady run 397 to 457 CPU s, with five
+runs at a time on the machine.
