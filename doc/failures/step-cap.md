@@ -40,3 +40,10 @@ runs (1.42 V and 0.65 V in the steady run, 0.86 V of forward bias in the start-u
 open for the reasons in their own notes. The CI benches keep reltol 5e-4 and the 0.1 ns cap, because neither stop occurs at the
 sign-off corners and the tighter settings cost more: the two start-up runs took 979 and 948 CPU s, against
 791 to 879 s for the start-up runs of the CI run of commit baff186. The case stays listed in signoff/pending.
+
+## With the hv drivers and the comparator rail
+
+On commit af4b455 (hv phase drivers, the comparator on its local rail, ngspice's own trtol), `make
+crossings` ran every start-up and steady run at the four crossings in both ranges, the ff_cold_low
+start-up in the 2.0 V range included, and none stopped (doc/crossings.rst). The steady run on the
+schematic core at ff_hot was not repeated on this circuit, and stays listed in signoff/pending.
