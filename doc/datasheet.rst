@@ -192,8 +192,9 @@ Results
 -------
 
 Every row of the specification at every corner, with the project's own rows after them, follows.
-The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C, rhigh high and MIM low) and ff_hot (1.32 V,
-85 C, rhigh low and MIM high). The whole-circuit benches simulate the drawn pump core from its
+The corners are tt (1.2 V, 27 C), ss_cold (1.14 V, -20 C, rhigh high and MIM low), ff_hot (1.32 V,
+85 C, rhigh low and MIM high) and ff_cold (1.32 V, -20 C, rhigh low and MIM high), the last one the
+worst case for the hv rows. The whole-circuit benches simulate the drawn pump core from its
 extracted netlist and the phase drivers, divider and comparator from their schematics with estimated
 wire loads, with the controller in Icarus behind the kit's interface cells. The rows marked "model"
 come from the real-number model, with parameters from block simulations at the same corner. The

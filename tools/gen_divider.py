@@ -225,30 +225,20 @@ def compensation_lines(steps, positions):
 
 
 def inverter_lines():
-    lines = [
-        "",
-        "* Receive the select pins",
-        "* Each pin meets only the gates of two hv inverters on VDD, which give both polarities",
-        "* to the lv switch gates. A pin edge couples through the receiver's overlap capacitance",
-        "* into its output, and the second inverter sees that output's slower edge instead of the",
-        "* pin's, so the lv gates stay within the rails when a pin moves.",
-    ]
+    lines = ["", "* Invert the select pins"]
     for pin in TREE_SELECTS:
         name = pin.lower()
-        lines.append(f"XMIN_{pin} {name}_n {pin} VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; static select, minimum hv device")
-        lines.append(f"XMIP_{pin} {name}_n {pin} VDD VDD sg13_hv_pmos w=0.3u l=0.4u ; static select, minimum hv device")
-        lines.append(f"XMBN_{pin} {name}_p {name}_n VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; static select, minimum hv device")
-        lines.append(f"XMBP_{pin} {name}_p {name}_n VDD VDD sg13_hv_pmos w=0.3u l=0.4u ; static select, minimum hv device")
+        lines.append(f"XMIN_{pin} {name}_n {pin} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ; static select, drives only switch gates")
+        lines.append(f"XMIP_{pin} {name}_n {pin} VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; static select, speed does not matter")
     return lines
 
 
 def gate_pair(name, low, high, out, select):
-    true = f"{select.lower()}_p"
     complement = f"{select.lower()}_n"
     return [
         f"XMN{name}L {low} {complement} {out} VSS sg13_lv_nmos w={SWITCH_W} l=0.13u ; wide, the tap sits mid-rail where a switch is weakest",
-        f"XMP{name}L {low} {true} {out} VDD sg13_lv_pmos w={SWITCH_W} l=0.13u ; wide for the same reason",
-        f"XMN{name}H {high} {true} {out} VSS sg13_lv_nmos w={SWITCH_W} l=0.13u ; wide, the tap sits mid-rail where a switch is weakest",
+        f"XMP{name}L {low} {select} {out} VDD sg13_lv_pmos w={SWITCH_W} l=0.13u ; wide for the same reason",
+        f"XMN{name}H {high} {select} {out} VSS sg13_lv_nmos w={SWITCH_W} l=0.13u ; wide, the tap sits mid-rail where a switch is weakest",
         f"XMP{name}H {high} {complement} {out} VDD sg13_lv_pmos w={SWITCH_W} l=0.13u ; wide for the same reason",
     ]
 
