@@ -111,9 +111,8 @@ sequence from whatever level VOUT has reached.
 Device classes
 ~~~~~~~~~~~~~~
 
-Every device that drives a plate, a precharge gate, a switch gate or a well, or meets a node that a
-plate or a well can move, is an sg13_hv device. The lv devices are those that carry at most the
-supply and need offset, speed or area.
+Every device that drives a plate, a precharge gate, a switch gate or a well is an sg13_hv device.
+The lv devices are those that carry at most the supply and need offset, speed or area.
 
 .. list-table::
    :header-rows: 1
@@ -121,21 +120,19 @@ supply and need offset, speed or area.
    * - Class
      - Devices
    * - sg13_hv
-     - pump switches and their control inverters, both phase drivers, the precharge-gate buffers, the
-       core's enable inverter, the divider's select receivers and the comparator's clock receiver
+     - pump switches and their control inverters, both phase drivers, the precharge-gate buffers and
+       the core's enable inverter
    * - sg13_lv
-     - the comparator's input pair, latch and output stage, and the divider's tap switches
+     - the comparator, including its clock inverter, and the divider's select inverters and tap
+       switches, all on VDD
    * - kit cells on VDDD
-     - the controller and its interface buffers, which drive only hv gates of the analog blocks
+     - the controller and its interface buffers; the phase and precharge buffers drive only hv gates
 
-The comparator runs from a local rail, VL, which an hv PMOS drops from VDD by the comparator's own
-current and 1.9 pF holds. VL sits 0.09 to 0.39 V below VDD over the corners, so the clock kicks on
-the comparator's inner nodes stay below 1.32 V. CMP_CLK reaches the comparator only through its hv
-receiver, and the decision still comes within 4.2 ns of the clock at ss_cold.
-
-The divider's select receivers run from VDD itself. Each lv tap switch then has one pair at the full
-supply while its select is steady, and a select pin that moves with a fast edge at 1.32 V puts that
-pair past 1.32 V (open item in ``signoff/pending``). The pins are static in use.
+The comparator and the divider's select inverters stay lv on VDD. At the 1.32 V corners their own
+clock and pin edges take some of their pairs past 1.32 V (open items in ``signoff/pending``). A
+version with the comparator on a local rail below VDD, with hv clock and select receivers, kept them
+within 1.32 V, but the trim bench's operating point then failed for a few mismatch samples, and it
+was taken out (design failure note on the comparator rail).
 
 Real-number model
 -----------------

@@ -1,36 +1,43 @@
-# Comparator rail after a stopped clock
+# Comparator rail and hv receivers taken out
+
+## What was tried
+
+To keep the comparator's lv devices within 1.32 V, the comparator was moved onto a local rail, VL,
+dropped from VDD by a series hv PMOS and held by 1.9 pF, with hv devices receiving CMP_CLK, and the
+divider's select inverters became sg13_hv. On their own benches both met 1.32 V (comparator
+1.277 V at ff_hot, trim-pin bench on the comparator 1.275 V at ff_cold).
 
 ## What was seen
 
-The comparator runs from its local rail VL, which an hv PMOS drops from VDD by the comparator's own
-current. On its own bench, clocked every 50 ns, its largest lv pair is 1.277 V at ff_hot and 1.263 V
-at ff_cold. In the start-up bench at ff_cold in the 2.6 V range it reached 1.350 V, from drain to
-source of an input-pair device, 4.91 us into the run, just after the restart (`signoff sim
-signoff/boostpump.toml startup --corner ff_cold --at range_sel=1`, commit af4b455). VL stood at 1.281
-V and VDD at 1.321 V at that instant.
+1. In the start-up bench at ff_cold in the 2.6 V range the comparator still reached 1.350 V, from
+   drain to source of an input-pair device just after the restart (`signoff sim
+   signoff/boostpump.toml startup --corner ff_cold --at range_sel=1`, commit af4b455). While EN is low
+   the clock stops, the comparator draws almost no current and VL rises to within 40 mV of VDD, and
+   the first clock edge then lifts the integrating node about 70 mV above VL.
+2. In `.ci/run` on a clean clone of commit c1362d8, 11 of the 200 trim runs at ss_cold and the
+   steady and model runs at ss_cold in the 2.0 V range failed. Their trim searches stopped with
+   "Transient solution failed" where the operating point of one search step did not converge
+   ("timestep too small, trouble with node vdd").
 
-## Cause
+## Attempts
 
-While EN is low the comparator clock stops, the comparator draws almost no current and VL rises to
-within 40 mV of VDD. On the first clock edge after the restart, the edge couples through the hv reset
-device's overlap capacitance onto the integrating node, which sits at VL, and lifts it about 70 mV
-above VL.
+Each was run on the trim bench at every corner with its 25 samples a range (`signoff sim
+signoff/boostpump.toml trim`, working tree of commit c1362d8) unless noted.
 
-## Attempt
+| Change | Trim runs that failed | Comparator's own lv pair |
+|---|---|---|
+| local rail through an hv PMOS (as in CI) | 11 of 200 | 1.277 V at ff_hot |
+| standing bleed of 0.3 um by 1.2, 6 or 12 um on VL (comparator and trim-pin benches, two trim samples) | trim lost its edge at ss_cold with the 12 um bleed; the shorter ones gave wrong decisions | 1.01 to 1.25 V |
+| local rail through a 13 kOhm rhigh resistor | 5 of 200 | 1.302 V at ff_hot |
+| no local rail, hv clock and reset devices on VDD | 2 of 200 | 1.358 V at ff_cold |
+| the landed comparator, divider with hv select inverters | 4 of 200 | 1.403 V at ff_cold |
 
-A long hv NMOS from VL to VSS, its gate on VDD, gives the rail a standing current, so VL keeps its
-drop while the clock is stopped. Each size was run on the comparator and trim-pin benches at tt,
-ss_cold, ff_hot and ff_cold, and the trim bench with two samples at ss_cold and ff_cold (`signoff
-sim signoff/boostpump.toml comparator trimpin` and `trim --samples 2`, working tree of commit
-af4b455).
+One failing run, repeated by hand with an ideal resistor or a short in place of the rail device,
+converged. The landed comparator with the landed divider had converged in all 150 trim runs of the CI
+run of commit c49fd7d.
 
-| Bleed device | Comparator bench, largest lv pair | Decisions | Trim |
-|---|---|---|---|
-| 0.3 um by 1.2 um | 1.013 to 1.078 V | six wrong at ss_cold | not run |
-| 0.3 um by 6 um | 1.095 to 1.237 V | one wrong on the trim-pin bench at ss_cold | not run |
-| 0.3 um by 12 um | 1.114 to 1.252 V | none wrong | no edge in the check's interval at ss_cold: the offset at -20 C no longer matches the one trimmed at 27 C |
+## Where it stands
 
-The comparator without the bleed trims at ss_cold with 0.22 to 1.65 % after trim (two samples). The
-bleed was not kept, and the project's own lv rows stay open (signoff/pending). A fix needs a
-rail whose drop holds when the clock stops without moving the comparator's offset with temperature,
-or a reset device whose clock edge does not reach the integrating node.
+The comparator and the divider's select inverters are back in their landed form (commit 316b0a2),
+and the project's own lv rows on them stay open in signoff/pending. A rail below VDD remains the
+direction, with an operating point that the trim search's short runs always solve.

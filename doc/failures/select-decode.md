@@ -37,3 +37,7 @@ The decode stays as in commit 2dafd91 (hv inverters on VDD), and the project's o
 trim-pin bench stays in signoff/pending with its figures. A fix needs a select rail below VDD that is
 quiet at the tap and has a well-defined operating point, for example one with its own small bias
 current instead of one borrowed from the comparator.
+
+The hv select inverters themselves were later taken out again, because with them the trim bench's
+operating point failed for some mismatch samples (design failure note on the comparator rail). The
+divider is back in its landed form with lv select inverters on VDD since commit 316b0a2.
