@@ -217,10 +217,12 @@ their findings point at open items in ``signoff/pending`` until they are built.
        ss_cold and ff_hot): the auxiliary driver's last delay step and C2 plate buffer, and the core's
        enable inverter.
      - high
-     - Both phase drivers, the precharge-gate buffers, the core's enable inverter and the divider's
-       select receivers are sg13_hv. The comparator runs from a local rail with an hv clock receiver.
-       The own-block rows gate at 1.32 V.
-     - lv_stress_own_startup and lv_stress_own_steady at every corner; lv_stress_own_comparator
+     - Both phase drivers, the precharge-gate buffers and the core's enable inverter are sg13_hv. The
+       comparator and the divider's select inverters stay lv on VDD, because a local rail with hv
+       receivers left the trim bench's operating point unsolved for some samples (design failure
+       note on the comparator rail), so the own-block rows stay open.
+     - lv_stress_own_startup and lv_stress_own_steady at every corner (open); lv_stress_own_comparator
+       and lv_stress_own_trim_pins (open)
    * - After EN falls, the hold takes VWELL to VDD while VOUT decays with its load, so each output
        switch's drain forward-biases for microseconds. The bench's ideal discharge switch hides it.
      - high
@@ -257,9 +259,10 @@ their findings point at open items in ``signoff/pending`` until they are built.
      - open_loop_settled at every corner and crossing
    * - The comparator's clock came from a kit buffer that reaches 1.346 V, straight onto lv devices.
      - medium-high
-     - An hv clock receiver on the comparator's local rail. The decision still comes within 4.2 ns of
-       the clock at ss_cold.
-     - lv_stress_own_comparator and comparator_delay at every corner
+     - Not fixed. An hv clock receiver on a local rail met the row on the comparator bench and was
+       taken out with the rail (design failure note on the comparator rail). The comparator bench
+       clocks it through the kit buffer and shows its delay and its lv pairs at every corner.
+     - lv_stress_own_comparator (open) and comparator_delay at every corner
    * - The auxiliary N1 sags 0.6 V below VDD in the lead, and the precharge switches' wells sit on it.
      - high
      - Not built yet: a load-free well node per branch.
