@@ -10,7 +10,9 @@ against the opposite resistor and capacitor corners. CI does not run them. You r
 which runs every bench of ``signoff/crossings.toml`` (core, openloop, trim, startup and steady) at
 the four crossings below with the CI settings, about 12,000 CPU s. The pump core is the drawn one,
 extracted, as in the sign-off of the whole pump. The figures below come from that command on
-commit af4b455 (the circuit and benches of every later commit up to c1362d8 are the same).
+commit af4b455. That circuit had the comparator on a local rail and hv select inverters in the
+divider, which commit 316b0a2 returned to their landed form (design failure note on the comparator
+rail). The crossings were not run again after that change.
 
 .. list-table:: Corners
    :header-rows: 1
