@@ -108,6 +108,12 @@ Run the start-up bench at the typical corner:
 make startup CORNER=tt
 ```
 
+On a fresh clone it first installs the Debian packages that it needs, builds the controller for
+co-simulation and draws the pump core, printing each step. It runs both ranges and prints every
+figure and row. Its exit status is that of `signoff sim`, which is non-zero while any row at that
+corner is missed, including the project's own rows that stand in `signoff/pending` (at tt today the
+well forward bias during start-up).
+
 Run the project's own tests (measurement code, trim search, layout rule script and the controller
 benches):
 
