@@ -47,3 +47,12 @@ On commit af4b455 (hv phase drivers, the comparator on its local rail, ngspice's
 crossings` ran every start-up and steady run at the four crossings in both ranges, the ff_cold_low
 start-up in the 2.0 V range included, and none stopped (doc/crossings.rst). The steady run on the
 schematic core at ff_hot was not repeated on this circuit, and stays listed in signoff/pending.
+
+## With the landed comparator at ff_cold
+
+In `.ci/run` on a clean clone of commit 316b0a2, with the comparator back in its landed form, two
+runs at the new corner ff_cold stopped with "timestep too small": the start-up bench in the 2.0 V
+range 2.72 us into its run and the steady bench in the 2.6 V range 2.47 us into its run. The same
+steady run without `set xtrtol=7` stopped 2.07 us into its run (`signoff sim signoff/boostpump.toml
+steady --corner ff_cold --at range_sel=1` on a copy of the same files), so the trtol setting is not
+the cause. Every other run of that CI run went through.
