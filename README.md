@@ -29,58 +29,38 @@ phases from an 80 MHz clock.
 
 ## Results
 
-The datasheet (doc/datasheet.rst) lists every row of the specification at every corner, with its
-limit and the run that made it. The extracted and model figures below come from one `.ci/run` on a
-clean clone of commit baff186 on this machine (8 cores, 2,563 s in all): the benches of `signoff run
-signoff/boostpump.toml`, whose whole-circuit benches simulate the drawn pump core from its extracted
-netlist, and `signoff run signoff/pump_core.toml` for the core alone. The schematic figures come from
-`signoff sim signoff/boostpump.toml startup steady openloop --schematic` and `signoff sim
-signoff/pump_core.toml openloop --schematic` on commit edd29b1, with the same junctions but no
-wiring capacitance in the core. No block circuit has changed since that commit. Limits are the
-specification's; rows marked "own" are the project's own.
+The datasheet (doc/datasheet.rst) lists every row of the specification with its limit. The figures
+below come from one `.ci/run` on a clean clone of commit 316b0a2 on this machine (8 cores, 2,305 s
+and 15,270 CPU s in all, with the fourth corner ff_cold): the benches of `signoff run
+signoff/boostpump.toml`, whose whole-circuit benches simulate the drawn pump core from its
+extracted netlist, and `signoff run signoff/pump_core.toml` for the core alone. That run did not
+pass. Two runs at ff_cold stopped with "timestep too small" (start-up in the 2.0 V range, steady in
+the 2.6 V range), so their cells read "stopped" (design failure note on the step cap). Limits are
+the specification's; rows marked "own" are the project's own. The schematic core was not simulated
+on this circuit.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|
-| Start-up error 3.5 to 4.0 us after enable, 2.0 / 2.6 V range, extracted | 0.17 / 0.08 % | 0.99 / 0.87 % | 0.06 / 0.41 % | at most 3 % |
-| same, schematic | 0.32 / 0.23 % | 1.04 / 0.82 % | 0.06 / 0.39 % | at most 3 % |
-| Settling into 3 % from enable, 2.0 / 2.6 V range, model | 1.43 / 1.83 us | 1.81 / 2.43 us | 1.13 / 1.41 us | at most 10 us |
-| same, transistors with the extracted core (printed) | 1.48 / 1.90 us | 1.83 / 2.50 us | 1.28 / 1.45 us | |
-| Model mean less the transistors' mean, steady, 2.0 / 2.6 V range | +5.4 / +6.7 mV | +7.3 / +5.0 mV | -2.3 / +7.2 mV | within 20 mV |
-| Steady error after trim, 2.0 / 2.6 V range, extracted | 0.19 / 0.13 % | 0.92 / 0.79 % | 0.33 / 0.44 % | at most 3 % |
-| same, schematic | 0.13 / 0.02 % | 0.93 / 0.81 % | void run / 0.50 % | at most 3 % |
-| Ripple, 2.0 / 2.6 V range, extracted | 79 / 49 mV | 45 / 48 mV | 108 / 86 mV | at most 160 mV (stretch 100) |
-| Open-loop output at 10 uA and 1.14 V, whole circuit, extracted | 2.908 V | 2.837 V | 2.930 V | at least 2.8 V |
-| same, schematic | 2.948 V | 2.900 V | 2.949 V | at least 2.8 V |
-| Open-loop output of the core alone, extracted | 2.969 V | 2.873 V | 2.991 V | at least 2.8 V |
-| same, schematic | 3.012 V | 2.946 V | 3.029 V | at least 2.8 V |
-| Largest lv terminal pair, start-up / steady, extracted | 1.294 / 1.284 V | 1.252 / 1.235 V | 1.415 / 1.415 V | at most 1.32 V (open) |
-| Lone kit buffer and inverter on a 0.1 ns edge | 1.238 V | 1.201 V | 1.346 V | reported |
-| Largest hv terminal pair, start-up / steady, extracted | 2.874 / 2.335 V | 2.698 / 2.218 V | 3.067 / 2.566 V | at most 3.3 V |
-| same, start-up, schematic | 3.090 V | 2.957 V | 3.314 V | at most 3.3 V (open, outside CI) |
-| Analog supply power, 2.6 V range, extracted / schematic | 70.7 / 65.8 uW | | | at most 130 uW |
-| Threshold after trim, 25 mismatch samples, both ranges | 0.31 to 1.54 % | 0.54 to 1.79 % | 0.35 to 1.73 % | at most 3 % |
-| Threshold before trim, same samples | 0.03 to 3.37 % | 0.02 to 3.56 % | 0.02 to 3.76 % | reported |
-| Well forward bias after the supply ramp, start-up, extracted (own) | 0.85 V | 0.83 V | 0.84 V | at most 0.4 V (open) |
-| Well forward bias, steady, extracted (own) | 0.35 V | 0.39 V | 0.57 V | at most 0.4 V (open) |
-| Reverse charge at an output switch's own plate edges, extracted (own) | 0.62 % | 0.97 % | 0.42 % | at most 2 % of the packet |
-| Controller reset test, unknown outputs | 0 | | | 0 |
-| Controller bench around the model, failed checks | 0 | | | 0 |
-| Controller flow: route violations, setup / hold slack at slow and fast with 5 % derate | 0, 0.865 / 0.147 ns | | | 0, at least 0 ns |
-| Controller power from the flow | 144 uW | | | reported |
+| Figure | tt | ss_cold | ff_hot | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Start-up error over two limit cycles, 2.0 / 2.6 V range | 0.31 / 0.16 % | 1.18 / 0.65 % | 0.07 / 0.45 % | stopped / 0.56 % | at most 3 % |
+| Settling into 3 % from enable, 2.0 / 2.6 V range, model | 1.53 / 1.93 us | 1.93 / 2.51 us | 1.18 / 1.46 us | 1.27 / 1.48 us | at most 10 us |
+| Steady error after trim, 2.0 / 2.6 V range | 0.33 / 0.03 % | 1.00 / 0.56 % | 0.02 / 0.55 % | 0.07 % / stopped | at most 3 % |
+| Ripple, worst limit cycle of the steady window, 2.0 / 2.6 V range | 47 / 46 mV | 37 / 55 mV | 65 / 81 mV | 69 mV / stopped | at most 160 mV |
+| Open-loop output at 10 uA and 1.14 V, whole circuit | 2.938 V | 2.897 V | 2.953 V | 2.974 V | at least 2.8 V |
+| Open-loop output of the core alone | 2.950 V | 2.908 V | 2.973 V | 2.993 V | at least 2.8 V |
+| Largest hv terminal pair, start-up / steady | 2.881 / 2.301 V | 2.744 / 2.430 V | 3.186 / 2.560 V | 3.228 / 2.630 V | at most 3.3 V |
+| Largest lv pair of the project's own blocks, start-up (own) | 1.249 V | 1.219 V | 1.375 V | 1.375 V | at most 1.32 V (open) |
+| Lone kit buffer and inverter on a 0.1 ns edge | 1.238 V | 1.201 V | 1.346 V | 1.351 V | reported |
+| Analog supply power, 2.6 V range | 99.9 uW | | | | at most 130 uW |
+| Threshold after trim, 25 mismatch samples, both ranges | 0.31 to 1.54 % | 0.54 to 1.79 % | 0.35 to 1.73 % | 0.16 to 1.51 % | at most 3 % |
+| PMOS well forward bias, start-up after the ramp / steady (own) | 0.88 / 0.38 V | 0.93 / 0.36 V | 0.78 / 0.49 V | 0.98 / 0.42 V | at most 0.4 V (open) |
+| Comparator delay from CMP_CLK on 1 mV steps (own) | 3.61 ns | 3.85 ns | 3.80 ns | 2.85 ns | at most 4.2 ns |
 
-Every run of the CI run finished, and the three planted faults of `signoff/boostpump.toml` were
-caught: a precharge that overlaps its plate by the logic bench (466 failed checks), C2 drawn a fifth
-of its area by the settling row (at least 11.9 us at tt in the 2.6 V range) and swapped precharge
-gates by the open-loop row (2.346 to 2.410 V). The layout fault of `signoff/pump_core.toml` was caught
-by LVS. In the schematic run the steady bench at ff_hot in the 2.0 V range stopped with "timestep too
-small" during a comparator decision (design failure note on the step cap), and the schematic core,
-which lacks the wiring capacitance of the drawn one, put 3.314 V across the main stage-2 input switch
-at ff_hot during start-up. Both are listed in `signoff/pending`, with the rows that are not met.
-
-CI prints the CPU time of each bench and of each fault's reruns. In the run above the start-up runs
-took 791 to 879 CPU s each, the steady runs (with their block run for the model) 609 to 701 s, the
-model runs 141 to 148 s, the open-loop runs 264 to 290 s, the trim runs about 27 s and the flow 94 s,
-16,544 CPU s in all with the faults (CI cost note in doc).
+The worst open-loop output is 2.897 V at ss_cold, 97 mV above its limit, and every open-loop run's
+last two windows agreed within 1 mV. The three planted faults of `signoff/boostpump.toml` and the
+layout fault of `signoff/pump_core.toml` were caught, and the core alone signed off (SIGNOFF PASS).
+The rows that are not met, and the two stopped runs, are described in `signoff/pending` and in the
+design failure notes in doc/failures. CI prints the CPU time of each bench. In that run each
+start-up run took 511 to 613 CPU s and each steady run with its block run for the model 469 to 525 s.
 
 ## Drawn core
 
