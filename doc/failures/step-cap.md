@@ -56,3 +56,12 @@ range 2.72 us into its run and the steady bench in the 2.6 V range 2.47 us into 
 steady run without `set xtrtol=7` stopped 2.07 us into its run (`signoff sim signoff/boostpump.toml
 steady --corner ff_cold --at range_sel=1` on a copy of the same files), so the trtol setting is not
 the cause. Every other run of that CI run went through.
+
+The same steady run with reltol 1e-4 instead of 5e-4 stopped 0.17 us into its run, and the steady
+run at ff_hot in the 2.6 V range with reltol 1e-4 stopped 0.6 ns into its run, so a tighter tolerance
+does not help with this comparator. With the comparator on a local rail and hv receivers (CI of
+commit c1362d8) every start-up and steady run at the four corners and at the four crossings had run
+through, but that version's trim runs did not always find an operating point (design failure note
+on the comparator rail). Neither version is clean yet. The trim search's operating point is a
+simulator matter of its short runs, so a start for the latch and the rail in the trim deck is the
+next thing to try with the hv-receiver comparator.
