@@ -199,6 +199,10 @@ controller rows come from its RTL in Icarus and from the routed controller. Rows
 listed in ``signoff/pending`` with the reason and the attempts made. The plots above come from the
 same CI run (``tools/datasheet_plots.py``).
 
+The table below was generated from the CI run of commit baff186, on the circuit before the phase
+drivers became hv and before the fourth corner, and has not been generated again since, because the
+latest CI run (commit 316b0a2) did not pass. The README gives that run's figures at all four corners.
+
 .. include:: datasheet_results.rst
 
 Controller

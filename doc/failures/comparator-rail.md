@@ -32,6 +32,8 @@ signoff/boostpump.toml trim`, working tree of commit c1362d8) unless noted.
 | no local rail, hv clock and reset devices on VDD | 2 of 200 | 1.358 V at ff_cold |
 | the landed comparator, divider with hv select inverters | 4 of 200 | 1.403 V at ff_cold |
 
+| local rail through an hv PMOS, with a start for VL and the latch (`.nodeset`) in the trim deck | 10 of 200 | |
+
 One failing run, repeated by hand with an ideal resistor or a short in place of the rail device,
 converged. The landed comparator with the landed divider had converged in all 150 trim runs of the CI
 run of commit c49fd7d.
