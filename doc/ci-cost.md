@@ -98,3 +98,14 @@ reduced trtol) and prints how far the figures moved.
 
   Whether any run stops with it is shown by the sign-off runs in CI and by the crossings
   (doc/crossings.rst).
+
+## With the fourth corner
+
+`.ci/run` on a clean clone of commit 316b0a2, with ff_cold added to every row, the hv phase drivers
+and the whole-circuit benches at ngspice's own trtol, took 2,305 s and 15,270 CPU s of user time in
+all (`/usr/bin/time -v` around it). The core's sign-off now runs beside the IP's. Each start-up run
+took 511 to 613 CPU s and each steady run with its block run for the model 469 to 525 s. The open-loop
+runs start from their presets and simulate 1.2 us (whole circuit) and 0.7 us (core), about 120 and
+20 CPU s a run. The run before it, on commit c1362d8, took 2,095 s. Two runs of 316b0a2 at ff_cold
+stopped early (design failure note on the step cap), so a run in which they go through will take a
+little longer.
