@@ -65,3 +65,11 @@ through, but that version's trim runs did not always find an operating point (de
 on the comparator rail). Neither version is clean yet. The trim search's operating point is a
 simulator matter of its short runs, so a start for the latch and the rail in the trim deck is the
 next thing to try with the hv-receiver comparator.
+
+One more change was tried on copies of commit 058862d and not kept: 2 fF on each latch output of the
+landed comparator (o1 and o2, 0.5 fF before). Both runs that had stopped then ran through
+(`signoff sim signoff/boostpump.toml steady --corner ff_cold --at range_sel=1`, error 0.56 %, and
+`startup --corner ff_cold --at range_sel=0`, error 0.18 %). The comparator stayed within its delay
+(3.99 ns at ss_cold), but 2 of the 200 trim runs then stopped ("meas tran d0 ... failed", tt, 2.0 V
+range). Every comparator change tried so far has moved which few trim runs fail to converge. The
+trim search's short runs, not one circuit, look like the weak point, and they come next.
