@@ -45,10 +45,11 @@ def main():
         print(f"trim bench failed: {problem}", file=sys.stderr)
         return 1
 
-    print(f"trim bench: code {result.code:+d}, {result.cpu_s:.1f} s of ngspice CPU time", file=sys.stderr)
+    print(f"trim bench: code {result.code:+d}, {result.cpu_s:.1f} s of ngspice CPU time, {result.reruns} transients run again with a shorter step", file=sys.stderr)
     for line in trim_search.result_lines(result):
         print(line)
     print(f"cpu_s = {result.cpu_s:.2f}")
+    print(f"reruns = {result.reruns}")
     return 0
 
 

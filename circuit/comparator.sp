@@ -56,8 +56,8 @@ XMDP qd q VDD VDD sg13_lv_pmos w=1u l=0.13u        ; dummy inverter
 * These values are estimates for a compact layout, not extracted.
 CWDI1 di1 VSS 0.5f
 CWDI2 di2 VSS 0.5f
-CWO1 o1 VSS 0.5f
-CWO2 o2 VSS 0.5f
+CWO1 o1 VSS 2f   ; latch pair to its reset device and buffer, about 15 um; at 0.5 fF the regeneration outran ngspice at ff_cold
+CWO2 o2 VSS 2f   ; matched to CWO1
 CWP1 p1 VSS 0.5f
 CWP2 p2 VSS 0.5f
 CWQ q VSS 0.5f

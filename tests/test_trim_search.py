@@ -231,6 +231,28 @@ class Output(unittest.TestCase):
     def test_empty_output_raises(self):
         self.assert_rejected("", "empty log")
 
+    STOP = 'doAnalyses: TRAN:  Timestep too small; time = 3.83215e-08, timestep = 2.36875e-21: trouble with node "vdd"\ntran simulation(s) aborted\n'
+
+    def test_stopped_transient_run_again_is_accepted(self):
+        # One transient stopped short and its rerun, echoed by the script before the trial line.
+        text = synthetic_text().replace("STEP offset 0.01 1.2 1.2", "RERUN offset 0.01\nSTEP offset 0.01 1.2 1.2") + self.STOP
+        self.assertEqual(parse(text)[0], -1)
+
+    def test_stop_without_a_rerun_raises(self):
+        self.assert_rejected(synthetic_text() + self.STOP, "stop not run again")
+
+    def test_rerun_that_stopped_too_raises(self):
+        text = synthetic_text().replace("STEP offset 0.01 1.2 1.2", "RERUN offset 0.01\nSTEP offset 0.01 1.2 1.2") + self.STOP + self.STOP
+        self.assert_rejected(text, "rerun stopped as well")
+
+    def test_rerun_without_a_stop_raises(self):
+        text = synthetic_text().replace("STEP offset 0.01 1.2 1.2", "RERUN offset 0.01\nSTEP offset 0.01 1.2 1.2")
+        self.assert_rejected(text, "rerun with no stop")
+
+    def test_stop_without_its_abort_line_raises(self):
+        text = synthetic_text().replace("STEP offset 0.01 1.2 1.2", "RERUN offset 0.01\nSTEP offset 0.01 1.2 1.2") + self.STOP.splitlines()[0] + "\n"
+        self.assert_rejected(text, "stop without its abort line")
+
 
 class Settings(unittest.TestCase):
     def test_header_values(self):
@@ -305,6 +327,7 @@ echo "TRIM_DONE"
             path.write_text(deck)
             run = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True)
         self.assertIn("TRIM_DONE", run.stdout)
+        self.assertNotIn("RERUN", run.stdout)
         traces = trim.read_traces(run.stdout, {"untrimmed": 1.2})
         return trim.replay(traces["untrimmed"], low, high, steps, 1e-4)
 

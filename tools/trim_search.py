@@ -27,11 +27,20 @@ CLOCK_PERIOD = 50e-9
 DECISION_DELAY = 6.25e-9
 CYCLES = 2
 MISSING = -9.0
+# A transient that stops short of its end ("timestep too small", seen in a few of the
+# mismatch samples during a latch decision) is run again once with its largest step held
+# to RERUN_MAX_STEP; the rerun is tighter than the first run, never looser.
+RERUN_MAX_STEP = 0.2e-9
 
 # A failed gmin or source stepping attempt is followed by the next method, and a
 # failure of the last one ends in an error line, so these warnings alone are no failure.
 FATAL = re.compile(r"error|fatal|aborted|too small|failed|no such", re.IGNORECASE)
 RECOVERED = re.compile(r"warning: (dynamic |true )?(gmin|source) stepping failed", re.IGNORECASE)
+# The two lines ngspice prints for a transient that stops short, and the script's own
+# line for the rerun that follows; each stop must be matched by one rerun.
+STOPPED = re.compile(r"^doAnalyses: TRAN:\s+Timestep too small; time = \S+, timestep = \S+: .*$")
+ABORTED = re.compile(r"^tran simulation\(s\) aborted\s*$")
+RERUN = re.compile(r"^RERUN (\w+) (\S+)$", re.MULTILINE)
 
 
 class TrimError(RuntimeError):
@@ -52,6 +61,7 @@ class TrimResult:
     check_vdd: float
     ratios: dict
     cpu_s: float = 0.0
+    reruns: int = 0
 
 
 def range_value(range_sel):
@@ -221,6 +231,11 @@ def search_block(name, apply_point, low_expression, high_expression, steps):
     last = f"d{CYCLES - 1}"
     trial = f"""  {apply_point}
   tran 2n {stop:.5e}
+  if time[length(time) - 1] < {stop * (1 - 1e-6):.8e}
+    echo "RERUN {name} $&mid"
+    destroy all
+    tran 2n {stop:.5e} 0 {RERUN_MAX_STEP:.3e}
+  end
 {samples}
   echo "STEP {name} $&mid {decisions}"
 """
@@ -389,9 +404,17 @@ def read_traces(text, supplies):
 
 def parse_output(text, range_sel, vref, trim_vdd, check_vdd):
     """Turn the ngspice log into a result; every figure must be present and consistent."""
+    reruns = len(RERUN.findall(text))
+    stops = aborts = 0
     for line in text.splitlines():
-        if FATAL.search(line) and not RECOVERED.search(line):
+        if STOPPED.match(line.strip()):
+            stops += 1
+        elif ABORTED.match(line.strip()):
+            aborts += 1
+        elif FATAL.search(line) and not RECOVERED.search(line):
             raise TrimError(f"ngspice reported: {line.strip()}")
+    if not stops == aborts == reruns:
+        raise TrimError(f"{stops} stopped transients, {aborts} aborted and {reruns} reruns do not match: a rerun stopped too, or a stop was not rerun")
     if "TRIM_DONE" not in text:
         raise TrimError("ngspice stopped before the end of the trim script")
 
@@ -484,7 +507,8 @@ def run_trim(header, netlist, range_sel, workdir, vref=None, trim_temp=TRIM_TEMP
     # Read the figures
     code, offset, best, untrimmed, trimmed, ratios = parse_output(log, range_sel, vref, trim_vdd, check_vdd)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return TrimResult(range_sel, code, offset, best, untrimmed, trimmed, trim_temp, trim_vdd, check_temp, check_vdd, ratios, cpu)
+    reruns = len(RERUN.findall(log))
+    return TrimResult(range_sel, code, offset, best, untrimmed, trimmed, trim_temp, trim_vdd, check_temp, check_vdd, ratios, cpu, reruns)
 
 
 def result_lines(result):
@@ -520,7 +544,7 @@ def main(argv=None):
     except (TrimError, ValueError, OSError) as problem:
         print(f"trim search failed: {problem}", file=sys.stderr)
         return 1
-    print(f"done in {result.cpu_s:.1f} s of ngspice CPU time", file=sys.stderr)
+    print(f"done in {result.cpu_s:.1f} s of ngspice CPU time, {result.reruns} transients run again", file=sys.stderr)
     for line in result_lines(result):
         print(line)
     return 0
