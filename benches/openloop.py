@@ -65,14 +65,14 @@ def main(argv):
     windows = openloop.deck_windows(template)
     text = openloop.deck_text(template, os.environ["SIGNOFF_HEADER"], netlist_path, netlist, ROOT,
                               {"vout_preset": preset.vout, "vwell_preset": preset.vwell})
-    pumpbench.run_deck(folder, "openloop", text)
+    reruns = pumpbench.run_deck(folder, "openloop", text)
 
     # pass the deck's figures on and add the drift
     with open(os.path.join(folder, "openloop.log"), errors="replace") as handle:
         figures, failed = openloop.deck_figures(handle.read())
     drift = openloop.drift_mv(figures)
     lines = [f"{name} = {printed}" for name, (printed, _) in figures.items()]
-    lines += [_figure("vout_drift_mv", abs(drift)), _figure("supply_v", vdd),
+    lines += [_figure("vout_drift_mv", abs(drift)), _figure("supply_v", vdd), _figure("reruns", reruns),
               f"# corner = {corner}", f"# last window less the one before: {drift:+.3f} mV",
               f"# preset VOUT {preset.vout:.4f} V and VWELL {preset.vwell:.4f} V, from {preset.run}"]
 

@@ -1,4 +1,5 @@
 Boost pump start-up from 0 V, disable and restart
+* Run by benches/startup.py, which adds the corner's header and the sign-off netlist
 
 * top level and controller
 .include $ROOT/circuit/boostpump.sp
@@ -59,7 +60,6 @@ sdis vout 0 0 en_source discharge
 set xtrtol=7
 save nointernals
 run
-shell sh $ROOT/tools/ngspice_cpu.sh
 listing e > listing.txt
 write startup.raw
 .endc

@@ -14,7 +14,8 @@ BAND_PCT = 3
 RAMP_END = 0.2e-6
 
 
-def main():
+def figure_lines():
+    """Figures of the start-up run in the sign-off run folder."""
     target = pumpbench.range_volts(os.environ.get("SIGNOFF_RANGE_SEL"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
@@ -59,7 +60,11 @@ def main():
     # Below a threshold of supply no channel conducts, so the wells follow the
     # supply ramp only through their own junctions.
     lines += pumpbench.forward_lines(raw, devices, RAMP_END, t[-1], "well_fwd_v")
-    print("\n".join(lines))
+    return lines
+
+
+def main():
+    print("\n".join(figure_lines()))
 
 
 if __name__ == "__main__":

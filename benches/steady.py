@@ -59,8 +59,9 @@ cload vout 0 50p
 bload vout 0 i={{10u}}*tanh(v(vout)/0.05)
 
 * preset state, solved into an operating point; VOUT starts above target by the
-* droop of the auxiliary lead
-.ic v(vout)={vout_preset} v(xbp.vwell)={vwell_preset}
+* droop of the auxiliary lead, and the comparator's output latch holds a high
+* decision (left free, its NAND latch solves to its metastable point)
+.ic v(vout)={vout_preset} v(xbp.vwell)={vwell_preset} v(xbp.xcmp.qb)=0
 + v(xbp.n1a)={vdd} v(xbp.n1b)={vdd} v(xbp.an1a)={vdd} v(xbp.an1b)={vdd}
 + v(xbp.n2a)={n2_preset} v(xbp.n2b)={n2_preset}
 + v(xbp.an2a)={n2_preset} v(xbp.an2b)={n2_preset}
@@ -102,7 +103,7 @@ def deck_text(header, netlist, range_sel, code, vdd, vddd, vref):
 
 
 def simulate(folder, text):
-    pumpbench.run_deck(folder, "steady", text)
+    return pumpbench.run_deck(folder, "steady", text)
 
 
 def steady_figures(t, vout, decision, vdd, target, what):
@@ -198,10 +199,11 @@ def main():
     lines = [_figure("code", trim.code)]
 
     # run the whole circuit with the code held
-    simulate(run.folder, deck_text(run.header, run.netlist, run.range_sel, trim.code, vdd, run.vddd, run.vref))
+    reruns = simulate(run.folder, deck_text(run.header, run.netlist, run.range_sel, trim.code, vdd, run.vddd, run.vref))
     raw, devices = pumpbench.open_run(run.folder, "steady")
     figures, pumping, regulation_lines = regulation_figures(raw, vdd, run.target)
     lines += regulation_lines + [_figure("trim_threshold_v", trim.code_threshold_v)]
+    lines += [_figure("reruns", reruns), _figure("trim_reruns", trim.reruns)]
     t = raw.time
     end = t[-1]
 

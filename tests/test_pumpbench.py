@@ -402,5 +402,76 @@ class DecisionDelaysTest(unittest.TestCase):
             pumpbench.decision_delays(t[inside], clock[inside], decision[inside], VDD / 2, 6.25e-9)
 
 
+FAKE_NGSPICE = """#!/bin/sh
+# Stand-in for ngspice in the rerun tests: {behaviour}
+deck="$2"
+{body}
+"""
+STOP_LINE = 'echo " Reference value :  1.2e-06doAnalyses: TRAN:  Timestep too small; time = 3.31548e-06, timestep = 1.25e-22: cause unrecorded."'
+DECK = "title\n.tran 0.1n 5.45u 0 0.1n uic\n.end\n"
+
+
+class RerunTest(unittest.TestCase):
+    def test_step_cap_halved(self):
+        text = pumpbench.rerun_text(DECK)
+        self.assertIn(".tran 0.1n 5.45u 0 5e-11 uic", text)
+        plain = pumpbench.rerun_text("t\n.tran 0.1n {t_stop} 0 0.3n\n")
+        self.assertIn(".tran 0.1n {t_stop} 0 1.5e-10\n", plain)
+
+    def test_deck_without_one_capped_tran_raises(self):
+        for text in ("t\n.end\n", "t\n.tran 0.1n 4u\n", DECK + DECK, "t\n.tran 0.1n 4u 0 0.1x\n", "t\n.tran 0.1n 4u 0 -1n\n"):
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.rerun_text(text)
+
+    def test_stop_time(self):
+        log = "a\n Reference value :  0.00000e+00doAnalyses: TRAN:  Timestep too small; time = 5.35373e-10, timestep = 1.25e-22: x\n"
+        self.assertAlmostEqual(pumpbench.stop_time(log), 5.35373e-10, delta=1e-16)
+        self.assertIsNone(pumpbench.stop_time("doAnalyses: TRAN: finished\n"))
+        self.assertIsNone(pumpbench.stop_time(""))
+
+    def run_with(self, body):
+        """run_deck with a stand-in ngspice first on PATH; returns its result or error and the folder's files."""
+        with tempfile.TemporaryDirectory() as folder:
+            fake = os.path.join(folder, "bin")
+            os.makedirs(fake)
+            with open(os.path.join(fake, "ngspice"), "w") as handle:
+                handle.write(FAKE_NGSPICE.format(behaviour="see the test", body=body))
+            os.chmod(os.path.join(fake, "ngspice"), 0o755)
+            saved = os.environ["PATH"]
+            os.environ["PATH"] = fake + os.pathsep + saved
+            try:
+                result = pumpbench.run_deck(folder, "run", DECK)
+            except pumpbench.BenchError as error:
+                result = error
+            finally:
+                os.environ["PATH"] = saved
+            files = {name: open(os.path.join(folder, name)).read() for name in os.listdir(folder)
+                     if os.path.isfile(os.path.join(folder, name))}
+        return result, files
+
+    def test_clean_run_is_not_repeated(self):
+        result, files = self.run_with("echo done; exit 0")
+        self.assertEqual(result, 0)
+        self.assertNotIn("run.stopped.log", files)
+
+    def test_stopped_run_is_run_again_with_half_the_cap(self):
+        # stops while the deck holds the 0.1 ns cap, runs through at 0.05 ns
+        result, files = self.run_with(f'if grep -q " 0 0.1n" "$deck"; then {STOP_LINE}; exit 1; fi\necho done; exit 0')
+        self.assertEqual(result, 1)
+        self.assertIn("Timestep too small", files["run.stopped.log"])
+        self.assertIn(" 0 0.1n uic", files["run.stopped.sp"])
+        self.assertIn(" 0 5e-11 uic", files["run.sp"])
+        self.assertIn("done", files["run.log"])
+
+    def test_rerun_that_stops_again_raises(self):
+        result, _ = self.run_with(f"{STOP_LINE}; exit 1")
+        self.assertIsInstance(result, pumpbench.BenchError)
+
+    def test_other_failure_is_not_repeated(self):
+        result, files = self.run_with('echo "Error: no such vector"; exit 1')
+        self.assertIsInstance(result, pumpbench.BenchError)
+        self.assertNotIn("run.stopped.log", files)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -54,8 +54,10 @@ def deck_text(template, header, netlist_path, netlist, root, params):
         if found and found.group(1).lower() in defined:
             continue
         body.append(line.replace("$ROOT", root))
-    values = " ".join(f"{name}={value:.6g}" for name, value in params.items())
-    return "\n".join([lines[0], f".include {header}", f".include {netlist_path}", f".param {values}"] + body) + "\n"
+    head = [lines[0], f".include {header}", f".include {netlist_path}"]
+    if params:
+        head.append(".param " + " ".join(f"{name}={value:.6g}" for name, value in params.items()))
+    return "\n".join(head + body) + "\n"
 
 
 def deck_figures(log):

@@ -1,7 +1,9 @@
 """Figures of the whole-circuit benches from their raw files"""
 
 import os
+import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -17,6 +19,17 @@ DECISION = "xbp.dec"
 LOGIC_LEVEL = 0.5
 SKIPPED_CYCLES = 2
 SETTLED_CYCLES = 2
+
+
+# A whole-circuit run that ngspice stops with "timestep too small" (a comparator
+# latch that regenerates within one capped step, design failure note on runs stopped
+# by a longer step cap) is run once more from the start with its step cap divided by
+# RERUN_CAP_DIVISOR: a tighter run, never a looser one.
+RERUN_CAP_DIVISOR = 2
+# ngspice's stderr shares the log with its stdout, so the line may begin mid-line.
+STOPPED = re.compile(r"TRAN:\s+Timestep too small; time = ([-+0-9.e]+), timestep = ")
+TRAN = re.compile(r"^\.tran[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(\S+)([ \t]+uic)?[ \t]*$", re.MULTILINE | re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class BenchError(ValueError):
@@ -233,17 +246,70 @@ def run_folder():
     return folder
 
 
+def seconds(text):
+    """A SPICE time such as 0.1n or 4e-06 in seconds."""
+    match = re.fullmatch(r"([-+0-9.e]+?)([fpnum]?)s?", text.strip().lower())
+    try:
+        value = float(match.group(1)) * SCALE[match.group(2)]
+    except (AttributeError, ValueError):
+        raise BenchError(f"garbled time {text!r} in the .tran line") from None
+    if value <= 0:
+        raise BenchError(f"time {text!r} in the .tran line is not positive")
+    return value
+
+
+def rerun_text(text):
+    """The deck with the step cap of its one .tran line divided by RERUN_CAP_DIVISOR."""
+    found = TRAN.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the deck holds {len(found)} .tran lines with a step cap, not one")
+    cap = seconds(found[0][3]) / RERUN_CAP_DIVISOR
+    return TRAN.sub(lambda match: f".tran {match.group(1)} {match.group(2)} {match.group(3)} {cap:.4g}{match.group(5) or ''}", text)
+
+
+def stop_time(log):
+    """The time at which ngspice stopped a transient with "timestep too small", or None."""
+    found = STOPPED.search(log)
+    return None if found is None else float(found.group(1))
+
+
+def _ngspice(folder, stem):
+    with open(os.path.join(folder, f"{stem}.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+    with open(os.path.join(folder, f"{stem}.log"), errors="replace") as log:
+        return status, log.read()
+
+
 def run_deck(folder, stem, text):
-    """Write stem.sp with the kit's .spiceinit into folder and run it in ngspice, logged in stem.log."""
+    """Write stem.sp with the kit's .spiceinit into folder and run it in ngspice, logged in stem.log.
+
+    A run that ngspice stops with "timestep too small" is run once more from the
+    start with its step cap divided by RERUN_CAP_DIVISOR; the stopped run keeps its
+    deck and log as stem.stopped.sp and stem.stopped.log. Returns the number of
+    such reruns, 0 or 1; any other failure, or a rerun that fails, raises.
+    """
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(trim_search.spiceinit_text())
     with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
         handle.write(text)
-    with open(os.path.join(folder, f"{stem}.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    if status != 0:
+    status, log = _ngspice(folder, stem)
+    if status == 0:
+        return 0
+    stopped = stop_time(log)
+    if stopped is None:
         raise BenchError(f"ngspice exited with {status}, see {folder}/{stem}.log")
+    again = rerun_text(text)
+    for suffix in ("sp", "log"):
+        os.replace(os.path.join(folder, f"{stem}.{suffix}"), os.path.join(folder, f"{stem}.stopped.{suffix}"))
+    print(f"{stem}: ngspice stopped with 'timestep too small' at {stopped:.6g} s; "
+          f"running it again from the start with the step cap divided by {RERUN_CAP_DIVISOR}", file=sys.stderr)
+    with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
+        handle.write(again)
+    status, log = _ngspice(folder, stem)
+    if status != 0:
+        raise BenchError(f"ngspice exited with {status} on the run again with a shorter step cap, see {folder}/{stem}.log")
+    return 1
 
 
 def open_run(folder, stem):

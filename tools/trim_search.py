@@ -374,6 +374,11 @@ VTEST tests 0 dc {vref}
 RTEST tests inp 1e12
 XCMP inp inn clk dec vdd 0 comparator
 CDEC dec 0 10f
+
+* Start every transient with the comparator's output latch holding a low decision.
+* Left to the operating point, its NAND latch solves to its metastable point and
+* falls at a time set by the solver, not by the die.
+.ic v(xcmp.q)=0
 """
     return bench + control + ".end\n"
 

@@ -41,5 +41,9 @@ run of commit c49fd7d.
 ## Where it stands
 
 The comparator and the divider's select inverters are back in their landed form (commit 316b0a2),
-and the project's own lv rows on them stay open in signoff/pending. A rail below VDD remains the
-direction, with an operating point that the trim search's short runs always solve.
+and the project's own lv rows on them stay open in signoff/pending. Commit 1e51038 gave the landed
+comparator's latch outputs 2 fF each and lets the trim search run a transient that stops short once
+more with a shorter step (design failure note on runs stopped by a longer step cap). That rerun
+treats a transient that stops; it does not treat an operating point that is not found, which is how
+the trim runs of the local-rail versions above failed ("Transient solution failed"). A rail below
+VDD remains the direction, with an operating point that the trim search's short runs always solve.

@@ -66,10 +66,23 @@ on the comparator rail). Neither version is clean yet. The trim search's operati
 simulator matter of its short runs, so a start for the latch and the rail in the trim deck is the
 next thing to try with the hv-receiver comparator.
 
-One more change was tried on copies of commit 058862d and not kept: 2 fF on each latch output of the
-landed comparator (o1 and o2, 0.5 fF before). Both runs that had stopped then ran through
-(`signoff sim signoff/boostpump.toml steady --corner ff_cold --at range_sel=1`, error 0.56 %, and
-`startup --corner ff_cold --at range_sel=0`, error 0.18 %). The comparator stayed within its delay
-(3.99 ns at ss_cold), but 2 of the 200 trim runs then stopped ("meas tran d0 ... failed", tt, 2.0 V
-range). Every comparator change tried so far has moved which few trim runs fail to converge. The
-trim search's short runs, not one circuit, look like the weak point, and they come next.
+## Fix at ff_cold: a heavier latch and a trim rerun
+
+On copies of commit 058862d, 2 fF on each latch output of the landed comparator (o1 and o2, 0.5 fF
+before) let both runs that had stopped run through (`signoff sim signoff/boostpump.toml steady
+--corner ff_cold --at range_sel=1`, error 0.56 %, and `startup --corner ff_cold --at range_sel=0`,
+error 0.18 %), and the comparator stayed within its delay (3.99 ns at ss_cold). The comparator's wire
+loads are estimates, not extracted, and 2 fF is still within what a wire of about 15 um carries. But 2 of the 200 trim
+runs then stopped ("meas tran d0 ... failed", tt, 2.0 V range). That trim search's log showed a
+transient of one search step stopping with "timestep too small" 0.8 ns after the comparator clock
+rose, with a 20 mV input, a decision far from the edge. The same step alone, run by hand from the
+same netlist, went through, so the stop depends on where the previous step left the solver, not on
+the die. Every comparator change tried before had moved which few trim runs stopped.
+
+Commit 1e51038 keeps the 2 fF and makes the trim search run a transient that stops short once more,
+with its largest step held to 0.2 ns instead of 2 ns (a tighter run, never a looser one). The script
+echoes each rerun, and the search fails unless the log holds exactly one rerun for each stop; a
+rerun that stops as well fails it. On a copy of commit 1e51038, all 200 trim runs went through, two
+of them with one rerun each (`signoff sim signoff/boostpump.toml trim`), and the ff_cold start-up
+run in the 2.0 V range (error 0.18 %) and steady run in the 2.6 V range (error 0.56 %, ripple 78.2
+mV) ran through (`signoff sim ... --corner ff_cold` as above, with the drawn core extracted).
