@@ -9,10 +9,8 @@ against the opposite resistor and capacitor corners. CI does not run them. You r
 
 which runs every bench of ``signoff/crossings.toml`` (core, openloop, trim, startup and steady) at
 the four crossings below with the CI settings, about 12,000 CPU s. The pump core is the drawn one,
-extracted, as in the sign-off of the whole pump. The figures below come from that command on
-commit af4b455. That circuit had the comparator on a local rail and hv select inverters in the
-divider, which commit 316b0a2 returned to their landed form (design failure note on the comparator
-rail). The crossings were not run again after that change.
+extracted, as in the sign-off of the whole pump. The figures below come from that command on a
+clean clone of commit 4fee1f6, the circuit of the README's results.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -51,10 +49,15 @@ rail). The crossings were not run again after that change.
 Results
 -------
 
-Every one of the 36 runs finished, and no run stopped with "timestep too small". Every row of the
-configuration was met except one: at ff_res_wcs_cap_bcs the whole circuit's open-loop output was
-still rising by 57 mV between its last two windows (open item crossing_open_loop_settled in
-``signoff/pending``). Its figure, 3.241 V, lies below the settled value.
+Every one of the 36 runs finished. Two of them were stopped by ngspice with "timestep too small" at
+the 0.1 ns step cap and ran through when run again from the start with half the cap, as every bench
+now does (design failure note on the step cap): the start-up run at ff_cold_low in the 2.6 V range,
+stopped 3.315 us into its run, and the steady run at the same crossing and range, stopped 1.415 us
+into its run. Their figures below are those of the reruns. These two stops stay listed in
+``signoff/pending`` (crossing_step_stops). Every row of the configuration was met except one: at
+ff_res_wcs_cap_bcs the whole circuit's open-loop output was still rising by 57 mV between its last
+two windows (open item crossing_open_loop_settled in ``signoff/pending``). Its figure, 3.241 V, lies
+below the settled value.
 
 .. list-table:: Open loop and trim
    :header-rows: 1
@@ -85,15 +88,15 @@ still rising by 57 mV between its last two windows (open item crossing_open_loop
      - at least 2.8 V
    * - same, last two windows apart
      - 0.67 mV
-     - 0.22 mV
-     - 0.40 mV
-     - 57.4 mV
+     - 0.23 mV
+     - 0.39 mV
+     - 57.3 mV
      - at most 2 mV
    * - Threshold after trim, 2.0 / 2.6 V range (nominal die)
-     - 1.05 / 0.72 %
-     - 1.05 / 0.77 %
-     - 1.20 / 0.74 %
-     - 0.91 / 0.63 %
+     - 0.96 / 0.60 %
+     - 0.95 / 0.61 %
+     - 1.09 / 0.59 %
+     - 0.87 / 0.58 %
      - at most 3 %
 
 .. list-table:: Start-up and steady state, 2.0 / 2.6 V range
@@ -106,10 +109,10 @@ still rising by 57 mV between its last two windows (open item crossing_open_loop
      - ff_res_wcs_cap_bcs
      - Limit
    * - Start-up error
-     - 0.65 / 0.54 %
-     - 0.72 / 0.65 %
-     - 0.93 / 0.47 %
-     - 0.05 / 0.01 %
+     - 0.48 / 0.47 %
+     - 0.65 / 0.43 %
+     - 0.68 / 0.45 %
+     - 0.05 / 0.17 %
      - at most 3 %
    * - Settling from enable into 3 %
      - 1.76 / 2.31 us
@@ -118,49 +121,49 @@ still rising by 57 mV between its last two windows (open item crossing_open_loop
      - 1.38 / 1.73 us
      - 10 us (model row)
    * - Steady error after trim
-     - 0.69 / 0.38 %
-     - 0.59 / 0.52 %
-     - 0.84 / 0.42 %
-     - 0.15 / 0.07 %
+     - 0.55 / 0.40 %
+     - 0.46 / 0.43 %
+     - 0.63 / 0.31 %
+     - 0.15 / 0.14 %
      - at most 3 %
    * - Ripple, worst limit cycle
-     - 45.5 / 59.5 mV
-     - 43.9 / 34.4 mV
-     - 47.4 / 69.4 mV
+     - 44.1 / 59.2 mV
+     - 43.8 / 34.3 mV
+     - 47.2 / 69.2 mV
      - 55.7 / 64.9 mV
      - at most 160 mV
    * - Largest hv terminal pair, start-up / steady
-     - 2.789 / 2.380 V
-     - 2.762 / 2.205 V
-     - 2.882 / 2.883 V
-     - 3.128 / 2.535 V
+     - 2.719 / 2.381 V
+     - 2.762 / 2.203 V
+     - 2.881 / 2.882 V
+     - 3.126 / 2.535 V
      - at most 3.3 V
    * - Largest lv pair of the project's own blocks, start-up / steady
-     - 1.148 / 1.147 V
-     - 1.149 / 1.148 V
-     - 1.147 / 1.146 V
-     - 1.355 / 1.333 V
+     - 1.186 / 1.184 V
+     - 1.186 / 1.178 V
+     - 1.198 / 1.202 V
+     - 1.375 / 1.367 V
      - at most 1.32 V (open)
    * - Largest lv pair of the kit's interface cells, start-up / steady
-     - 1.185 / 1.181 V
-     - 1.180 / 1.176 V
+     - 1.186 / 1.180 V
+     - 1.186 / 1.176 V
      - 1.190 / 1.184 V
-     - 1.373 / 1.363 V
+     - 1.378 / 1.363 V
      - at most 1.32 V (open)
    * - PMOS well forward bias, start-up after the ramp / steady (own rows)
      - 0.760 / 0.400 V
-     - 0.940 / 0.341 V
+     - 0.947 / 0.365 V
      - 0.871 / 0.404 V
      - 0.907 / 0.411 V
      - at most 0.4 V (open)
    * - Analog power, 2.0 / 2.6 V range
-     - 67.7 / 108.9 uW
-     - 73.4 / 107.0 uW
-     - 69.7 / 103.4 uW
-     - 86.7 / 108.6 uW
+     - 69.4 / 111.0 uW
+     - 71.7 / 109.1 uW
+     - 68.6 / 105.9 uW
+     - 87.6 / 109.4 uW
      - reported (130 uW at tt)
 
 The lv and well figures miss at the 1.32 V crossing for the reasons that they miss at ff_hot and
 ff_cold (design failure notes on the comparator rail, the divider select decode and the well forward
-bias). Every start-up run cost 488 to 576 CPU s and every steady run 397 to 457 CPU s, with five
-runs at a time on the machine.
+bias). The start-up runs that were not run again cost 435 to 526 CPU s and the steady runs 378 to
+448 CPU s; the two that were run again cost 1,028 and 731 CPU s, the stopped part included.

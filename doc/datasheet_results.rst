@@ -1,6 +1,6 @@
-.. Written by tools/datasheet_table.py from spec/values.csv of the CI run of commit baff186.
+.. Written by tools/datasheet_table.py from spec/values.csv of the CI run of commit 4fee1f6.
 
-Figures of the CI run of commit baff186. Two figures in a cell are the 2.0 V and 2.6 V ranges; a span covers the mismatch samples.
+Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and 2.6 V ranges; a span covers the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -10,116 +10,133 @@ Figures of the CI run of commit baff186. Two figures in a cell are the 2.0 V and
      - tt
      - ss_cold
      - ff_hot
+     - ff_cold
      - From
      - Status
    * - function_typical: Start-up from 0 V: settled output error, whole circuit at the typical corner
      - at most 3 %
-     - 0.171 / 0.08423
+     - 0.3118 / 0.1551
+     -  
      -  
      -  
      - transistors, extracted core
      - met
    * - function_corners: Start-up from 0 V: settled output error, whole circuit, every corner
      - at most 3 %
-     - 0.171 / 0.08423
-     - 0.9931 / 0.8675
-     - 0.06444 / 0.406
+     - 0.3118 / 0.1551
+     - 1.178 / 0.6508
+     - 0.07017 / 0.4462
+     - 0.1763 / 0.5627
      - transistors, extracted core
      - met
    * - open_loop_output: Open-loop output at 10 uA and VDD 1.14 V, extracted core
      - at least 2.8 V
-     - 2.908
-     - 2.837
-     - 2.93
+     - 2.938
+     - 2.897
+     - 2.953
+     - 2.974
      - transistors, extracted core
      - met
    * - regulated_error: Mean regulated output error after trim, 10 uA into 50 pF
      - at most 3 %
-     - 0.1862 / 0.1278
-     - 0.9157 / 0.7938
-     - 0.3298 / 0.4371
+     - 0.3633 / 0.2781
+     - 1.004 / 0.5623
+     - 0.02405 / 0.505
+     - 0.07119 / 0.559
      - transistors, extracted core
      - met
    * - trimmed_threshold: Trimmed threshold error of divider and comparator, each mismatch sample at every corner, trimmed at 1.2 V and 27 C
      - at most 3 %
      - 0.5654 to 1.543 / 0.3072 to 1.218
-     - 0.8803 to 1.788 / 0.5441 to 1.524
-     - 0.6276 to 1.725 / 0.3544 to 1.262
+     - 0.8803 to 1.788 / 0.4603 to 1.491
+     - 0.6588 to 1.725 / 0.3834 to 1.262
+     - 0.3719 to 1.506 / 0.1625 to 1.245
      - transistors, schematic divider and comparator
      - met
    * - untrimmed_threshold: Threshold error before trim, each mismatch sample at every corner (reported)
      - reported (stretch)
-     - 0.0487 to 3.373 / 0.0302 to 2.701
-     - 0.1281 to 3.564 / 0.0174 to 2.853
-     - 0.0503 to 3.76 / 0.0172 to 2.924
+     - 0.069 to 3.373 / 0.024 to 2.701
+     - 0.1281 to 3.533 / 0.0174 to 2.864
+     - 0.0191 to 3.76 / 0.0141 to 2.924
+     - 0.0503 to 3.541 / 0.0868 to 2.737
      - transistors, schematic divider and comparator
      - reported
    * - ripple: Output ripple peak-to-peak, 10 uA into 50 pF
      - at most 160 mV
-     - 79.49 / 48.79
-     - 45.33 / 48.17
-     - 107.7 / 85.56
+     - 47.24 / 45.96
+     - 36.82 / 54.75
+     - 65.24 / 80.8
+     - 68.89 / 78.17
      - transistors, extracted core
      - met
    * - ripple_stretch: Output ripple peak-to-peak, stretch goal
      - at most 100 mV (stretch)
-     - 79.49 / 48.79
-     - 45.33 / 48.17
-     - 107.7 / 85.56
+     - 47.24 / 45.96
+     - 36.82 / 54.75
+     - 65.24 / 80.8
+     - 68.89 / 78.17
      - transistors, extracted core
-     - not met
+     - met
    * - lv_stress_startup: Largest sg13_lv terminal-pair voltage during start-up
      - at most 1.32 V
-     - 1.294 / 1.294
-     - 1.252 / 1.252
-     - 1.412 / 1.415
+     - 1.241 / 1.249
+     - 1.221 / 1.219
+     - 1.367 / 1.375
+     - 1.369 / 1.379
      - transistors, extracted core
      - not met
    * - lv_stress_steady: Largest sg13_lv terminal-pair voltage in steady state
      - at most 1.32 V
-     - 1.284 / 1.284
-     - 1.224 / 1.234
-     - 1.414 / 1.415
+     - 1.236 / 1.237
+     - 1.228 / 1.219
+     - 1.362 / 1.362
+     - 1.365 / 1.365
      - transistors, extracted core
      - not met
    * - hv_stress_startup: Largest sg13_hv terminal-pair voltage during start-up
      - at most 3.3 V
-     - 2.874 / 2.874
-     - 2.698 / 2.675
-     - 3.067 / 3.067
+     - 2.881 / 2.881
+     - 2.744 / 2.725
+     - 3.186 / 3.186
+     - 3.228 / 3.228
      - transistors, extracted core
      - met
    * - hv_stress_steady: Largest sg13_hv terminal-pair voltage in steady state
      - at most 3.3 V
-     - 2.33 / 2.335
-     - 2.216 / 2.218
-     - 2.561 / 2.566
+     - 2.301 / 2.257
+     - 2.219 / 2.43
+     - 2.56 / 2.54
+     - 2.63 / 2.548
      - transistors, extracted core
      - met
    * - analog_power: Analog supply power, 2.6 V range, 10 uA load, phase drivers included
      - at most 130 uW
-     - 70.72
+     - 98.8
+     -  
      -  
      -  
      - transistors, extracted core
      - met
    * - settling: Settling from enable, 0 V into 50 pF, to within 3% (model)
      - at most 10 us
-     - 1.431 / 1.831
-     - 1.806 / 2.431
-     - 1.131 / 1.406
+     - 1.531 / 1.931
+     - 1.931 / 2.506
+     - 1.181 / 1.456
+     - 1.271 / 1.481
      - model
      - met
    * - model_agreement: Model mean regulated output against the transistors' mean in the same steady-state run (model)
      - at most 20 mV
-     - 5.376 / 6.726
-     - 7.324 / 5.028
-     - 2.276 / 7.17
+     - 6.491 / 9.96
+     - 8.37 / 0.7317
+     - 2.676 / 4.133
+     - 2.683 / 7.243
      - transistors, extracted core
      - met
    * - logic_bench: Self-checking controller bench around the model: failed checks
      - at most 0
      - 0
+     -  
      -  
      -  
      - RTL in Icarus
@@ -129,11 +146,13 @@ Figures of the CI run of commit baff186. Two figures in a cell are the 2.0 V and
      - 0
      -  
      -  
+     -  
      - RTL in Icarus
      - met
    * - flow_violations: Controller through the stock OpenROAD flow: routing violations
      - at most 0
      - 0
+     -  
      -  
      -  
      - routed controller
@@ -143,11 +162,13 @@ Figures of the CI run of commit baff186. Two figures in a cell are the 2.0 V and
      - 0.865
      -  
      -  
+     -  
      - routed controller
      - met
    * - flow_hold_slack: Worst hold slack at the slow and fast corners, 5% derate
      - at least 0 ns
      - 0.147
+     -  
      -  
      -  
      - routed controller
@@ -157,41 +178,111 @@ Figures of the CI run of commit baff186. Two figures in a cell are the 2.0 V and
      - 143.9
      -  
      -  
+     -  
      - routed controller
      - reported
    * - startup_well_forward: Worst PMOS well forward bias during start-up, after the supply ramp
      - at most 0.4 V
-     - 0.8492 / 0.8492
-     - 0.8334 / 0.8334
-     - 0.8364 / 0.8364
+     - 0.8823 / 0.8823
+     - 0.9296 / 0.9296
+     - 0.7817 / 0.7817
+     - 0.9757 / 0.9757
      - transistors, extracted core
      - not met
    * - steady_well_forward: Worst PMOS well forward bias in steady state
      - at most 0.4 V
-     - 0.3483 / 0.3385
-     - 0.3927 / 0.3829
-     - 0.5651 / 0.553
+     - 0.3779 / 0.378
+     - 0.357 / 0.3549
+     - 0.4946 / 0.481
+     - 0.422 / 0.4101
      - transistors, extracted core
      - not met
+   * - open_loop_settled: Open-loop output, mean of the last window less that of the window before
+     - at most 2 mV
+     - 0.185
+     - 0.958
+     - 0.281
+     - 0.118
+     - transistors, extracted core
+     - met
    * - output_switch_edge_reverse: Reverse charge through an output switch on its own plate edges, share of the average packet
      - at most 2 %
-     - 0.3338 / 0.6158
-     - 0.5032 / 0.969
-     - 0.3505 / 0.4227
+     - 0.3611 / 0.5884
+     - 0.4693 / 0.9196
+     - 0.2798 / 0.431
+     - 0.2912 / 0.4256
      - transistors, extracted core
      - met
    * - lv_stress_own_startup: Largest sg13_lv terminal-pair voltage of the project's own blocks during start-up
      - at most 1.32 V (stretch)
-     - 1.294 / 1.294
-     - 1.252 / 1.252
-     - 1.412 / 1.415
+     - 1.24 / 1.249
+     - 1.221 / 1.205
+     - 1.367 / 1.375
+     - 1.369 / 1.375
      - transistors, extracted core
      - not met
    * - lv_stress_own_steady: Largest sg13_lv terminal-pair voltage of the project's own blocks in steady state
      - at most 1.32 V (stretch)
-     - 1.284 / 1.284
-     - 1.224 / 1.234
-     - 1.414 / 1.415
+     - 1.232 / 1.232
+     - 1.228 / 1.218
+     - 1.36 / 1.36
+     - 1.365 / 1.365
+     - transistors, extracted core
+     - not met
+   * - lv_stress_own_comparator: Largest sg13_lv terminal-pair voltage of the comparator, clocked by the controller's kit buffer
+     - at most 1.32 V
+     - 1.284
+     - 1.249
+     - 1.385
+     - 1.403
+     - comparator
+     - not met
+   * - comparator_decisions: Comparator decisions on 1 mV steps about the reference, against the known answer
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - comparator
+     - met
+   * - comparator_delay: CMP_CLK to DEC at half of VDDD on 1 mV steps, inside the controller's 5.0 ns input delay of dec less 0.8 ns of clock route
+     - at most 4.2 ns
+     - 3.714
+     - 3.987
+     - 3.887
+     - 2.913
+     - comparator
+     - met
+   * - lv_stress_own_trim_pins: Largest sg13_lv terminal-pair voltage of divider and comparator while every select pin moves through a 0.1 ns edge
+     - at most 1.32 V
+     - 1.286
+     - 1.254
+     - 1.386
+     - 1.404
+     - trimpin
+     - not met
+   * - trim_pin_decisions: Comparator decisions before and after the select pins move, against the known answer
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - trimpin
+     - met
+   * - lv_stress_kit_startup: Largest sg13_lv terminal-pair voltage of the controller's kit interface cells during start-up
+     - at most 1.32 V (stretch)
+     - 1.241 / 1.249
+     - 1.219 / 1.219
+     - 1.366 / 1.375
+     - 1.369 / 1.379
+     - transistors, extracted core
+     - not met
+   * - lv_stress_kit_steady: Largest sg13_lv terminal-pair voltage of the controller's kit interface cells in steady state
+     - at most 1.32 V (stretch)
+     - 1.236 / 1.237
+     - 1.219 / 1.219
+     - 1.362 / 1.362
+     - 1.358 / 1.358
      - transistors, extracted core
      - not met
    * - lv_stress_kit_cells: Largest sg13_lv terminal-pair voltage of a lone sg13g2_buf_2 and sg13g2_inv_1 on a 0.1 ns edge
@@ -199,11 +290,13 @@ Figures of the CI run of commit baff186. Two figures in a cell are the 2.0 V and
      - 1.238
      - 1.201
      - 1.346
+     - 1.351
      - kit cells alone, schematic
      - not met
    * - controller_bench: Self-checking controller bench with its own stand-in pump: failed checks
      - at most 0
      - 0
+     -  
      -  
      -  
      - RTL in Icarus

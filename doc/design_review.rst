@@ -133,10 +133,13 @@ that is not built yet points at its open item in ``signoff/pending``.
      - The trim bench trims at 1.2 V and 27 C and checks at the corner, and the 25 samples of each
        range now run at every corner.
      - trimmed_threshold at tt, ss_cold and ff_hot
-   * - Runs stopped with "timestep too small" at a longer step cap.
+   * - Runs stopped with "timestep too small" at a longer step cap, and later at 0.1 ns where the
+       comparator decides.
      - medium
-     - The cap stays at 0.1 ns (design failure note on the step cap).
-     - every whole-circuit bench
+     - The cap stays at 0.1 ns. The steady and trim decks preset the comparator's held decision, and
+       a whole-circuit run that ngspice stops is run once more with half the cap, as is a trim
+       search step with a 0.2 ns cap (design failure note on the step cap).
+     - every whole-circuit bench, which prints its number of reruns
 
 
 Review of the model and the controller flow

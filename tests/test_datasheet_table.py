@@ -1,6 +1,7 @@
 """Tests of the datasheet's results table"""
 
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -42,6 +43,15 @@ class TableTest(unittest.TestCase):
         self.assertEqual(datasheet_table.status({"max": 200}, values["ripple"]), "met")
         self.assertEqual(datasheet_table.status({"min": 50}, values["ripple"]), "not met")
         self.assertEqual(datasheet_table.status({"max": 1}, []), "not measured")
+
+    def test_each_corner_in_its_own_column(self):
+        values = self.values(VALUES + "ripple,ff_cold range_sel=0,91.0,mV,schematic\nripple,ff_cold range_sel=1,77.0,mV,schematic\n")
+        rows = [{"name": "ripple", "figure": "steady.ripple_mv", "max": 160}]
+        text = datasheet_table.table(rows, values)
+        cells = [re.sub(r"^(\* )?- ?", "", line.strip()) for line in text.splitlines() if line.strip().startswith(("* -", "-"))]
+        header, row = cells[:8], cells[8:]
+        self.assertEqual(header[2:6], ["tt", "ss_cold", "ff_hot", "ff_cold"])
+        self.assertEqual(row[2:6], ["79.5 / 48.8", "", "108 / 170", "91 / 77"])
 
     def test_garbled_value_fails(self):
         with self.assertRaises(datasheet_table.TableError):

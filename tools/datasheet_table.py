@@ -6,7 +6,7 @@ import re
 import sys
 import tomllib
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_cold")
 SOURCES = {
     "startup": "transistors, extracted core",
     "steady": "transistors, extracted core",
@@ -98,7 +98,7 @@ def status(spec, entries):
 
 
 def table(rows, values):
-    header = ["Row", "Limit", "tt", "ss_cold", "ff_hot", "From", "Status"]
+    header = ["Row", "Limit", *CORNERS, "From", "Status"]
     lines = []
     for spec in rows:
         entries = values.get(spec["name"], [])

@@ -109,3 +109,13 @@ runs start from their presets and simulate 1.2 us (whole circuit) and 0.7 us (co
 20 CPU s a run. The run before it, on commit c1362d8, took 2,095 s. Two runs of 316b0a2 at ff_cold
 stopped early (design failure note on the step cap), so a run in which they go through will take a
 little longer.
+
+`.ci/run` on a clean clone of commit 4fee1f6, with the stopped runs' causes treated (a held
+comparator decision in the steady and trim decks, a rerun with half the step cap for a run that
+ngspice stops), exited 0 in 2,191 s. The CPU times that it printed add up to 14,554 s: start-up
+4,139 s over 8 runs (473 to 565 s each), steady 3,926 s over 8, trim 3,579 s over 200, model 904 s,
+open loop 529 s, the planted faults 1,286 s and the rest below 200 s. No whole-circuit run was run
+again; two trim searches ran one step each again at a 0.2 ns cap, a few seconds each. A start-up run
+that stops near its end and is run again would take about 1,340 CPU s (565 s stopped, then 1.37
+times that for the rerun), within the 30-minute limit of a run; if it were the last run to finish,
+CI would take about 50 minutes.

@@ -86,3 +86,49 @@ rerun that stops as well fails it. On a copy of commit 1e51038, all 200 trim run
 of them with one rerun each (`signoff sim signoff/boostpump.toml trim`), and the ff_cold start-up
 run in the 2.0 V range (error 0.18 %) and steady run in the 2.6 V range (error 0.56 %, ripple 78.2
 mV) ran through (`signoff sim ... --corner ff_cold` as above, with the drawn core extracted).
+
+## Stops at the crossings after the heavier latch
+
+`make crossings` on a clean clone of commit 1e51038 stopped two of its 16 whole-circuit runs with
+"timestep too small": the start-up run at ff_cold_low in the 2.6 V range 3.315 us into its run, as
+the comparator decided on a small input and its output latch flipped within one 0.1 ns step, and
+the steady run at ff_res_wcs_cap_bcs in the 2.0 V range 0.54 ns into its run. The steady run at
+ff_cold_low in the 2.6 V range stopped as well, 2.77 us into its run. Every trim run went through.
+
+Two causes were read from these runs:
+
+1. The steady bench's operating point left the comparator's output latch (a NAND pair) at its
+   metastable point, both outputs at 0.55 to 0.64 V, in seven of its eight runs. The run that
+   stopped at 0.54 ns did so while that latch fell out of balance during the first controller
+   edges. The same deck with the latch preset ran through; the trim deck's transients start the
+   same way before each search step.
+2. The other stops fall where the comparator decides, at no controller edge, and they depend on the
+   solver's history: the start-up deck that stopped at 3.315 us in `signoff sim`, run by hand from the
+   same files but cut at 3.45 us, ran through with and without the sign-off start-up file, and so
+   did three variants of it. A stop cannot be foreseen from the circuit, and a change to the
+   comparator moves it rather than removing it.
+
+## Fix: a held decision and a rerun with half the cap
+
+Commit 4fee1f6 presets the comparator's held decision in the steady deck (high, as VOUT starts
+above its target) and in the trim deck (low), so no run starts from a metastable latch. And every
+whole-circuit run (start-up, steady, open loop and the model's block run) that ngspice stops with
+"timestep too small" is run once more from the start with its step cap halved to 0.05 ns, a
+tighter run. The stopped run's deck and log stay beside the rerun, each bench prints its number of
+reruns (`reruns`, and `trim_reruns` for the steady bench's trim search), and a rerun that fails
+fails the bench. The start-up bench became a command bench (`benches/startup.py`) for this. On
+the quick stop above, the rerun ran through. Halving the cap costs about 37 % more CPU in a steady
+deck run over 0.3 us at ff_res_wcs_cap_bcs (39.1 against 28.5 s), paid only by a run that stopped.
+
+## Where it stands
+
+In `.ci/run` on a clean clone of commit 4fee1f6 no whole-circuit run stopped at any of the four
+corners, and two trim searches ran one step again. In `make crossings` on a clean clone of the same
+commit, the start-up run at ff_cold_low in the 2.6 V range stopped again 3.315 us into its run, as on
+commit 1e51038, and the steady run at the same crossing and range stopped 1.415 us into its run; both
+ran through when run again with half the cap, with every figure within its row (doc/crossings.rst).
+So the 0.1 ns cap alone still does not carry every run through, and the two stops stay listed in
+signoff/pending. The direction left is a comparator whose regeneration spans several steps; beyond the 2 fF on
+the latch outputs it was not tried, and the decision-time row leaves about 0.2 ns for it at ss_cold
+(3.99 ns against 4.2 ns). 2 fF more on the output latch's nodes (p1, p2, q, qb) gave 4.10 ns on the
+comparator bench at ss_cold, on a copy of commit 1e51038.
