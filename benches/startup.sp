@@ -12,10 +12,14 @@ Boost pump start-up from 0 V, disable and restart
 * regenerates inside a longer step stops the run with a collapsed time step.
 .option method=gear chgtol=1e-13 reltol=5e-4 abstol=1e-10 vntol=1e-5
 
-* schedule: start, settle for 3.5 us and hold 0.5 us, off until VOUT is below
-* 0.5 V, then restart only through the re-enable
+* schedule: start, settle for 3.5 us and hold 0.5 us; in the 2.6 V range, disable
+* for 200 ns and then for 1 us with VOUT charged, each followed by 1 us of
+* regulation; then off until VOUT is below 0.5 V, and restart only through the
+* re-enable
 .param t_en1=0.35u
-.param t_off={t_en1 + 4.0u}
+.param t_short={t_en1 + 4.0u}
+.param t_long={t_short + 1.2u}
+.param t_off={t_short + range_sel*3.2u}
 .param t_en2={t_off + 0.5u}
 .param t_stop={t_en2 + 0.6u}
 
@@ -26,11 +30,15 @@ vdsup vddd_source 0 pwl(0 0 0.2u {vddd})
 rdsup vddd_source vddd 2
 
 * clock and pins, with source resistance and real edges
+* The short disables come from a source in series with the main enable, and
+* are zero in the 2.0 V range.
 vclk clk_source 0 pulse(0 {vddd} 0.25u 0.2n 0.2n 6.05n 12.5n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 0.3u 0 0.3001u {vddd})
 rrst rst_source rst_n 1k
-ven en_source 0 pwl(0 0 {t_en1} 0 {t_en1+0.1n} {vddd} {t_off} {vddd} {t_off+0.1n} 0 {t_en2} 0 {t_en2+0.1n} {vddd})
+ven en_main 0 pwl(0 0 {t_en1} 0 {t_en1+0.1n} {vddd} {t_off} {vddd} {t_off+0.1n} 0 {t_en2} 0 {t_en2+0.1n} {vddd})
+vpulse en_source en_main pwl(0 0 {t_short} 0 {t_short+0.1n} {-vddd*range_sel} {t_short+0.2u} {-vddd*range_sel}
++ {t_short+0.2001u} 0 {t_long} 0 {t_long+0.1n} {-vddd*range_sel} {t_long+1u} {-vddd*range_sel} {t_long+1.0001u} 0)
 ren en_source en 1k
 vrange range_source 0 {vddd*range_sel}
 rrange range_source range 1k
@@ -49,7 +57,7 @@ cload vout 0 50p
 bload vout 0 i={10u}*tanh(v(vout)/0.05)
 
 * bench discharge while disabled, so the off time stays short
-sdis vout 0 0 en_source discharge
+sdis vout 0 0 en_main discharge
 .model discharge sw vt={-0.5*vddd} vh=0.05 ron=5k roff=1e12
 
 .tran 0.1n {t_stop} 0 0.1n uic

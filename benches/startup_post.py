@@ -12,11 +12,16 @@ SETTLED_WINDOW = 0.5e-6
 RESTART_LIMIT = 0.5
 BAND_PCT = 3
 RAMP_END = 0.2e-6
+REENABLE_SPAN = 1e-6
+# disables with VOUT charged, in the 2.6 V range, in the order of the deck
+CHARGED_OFF = ("off_200ns", "off_1us")
 
 
 def figure_lines():
     """Figures of the start-up run in the sign-off run folder."""
-    target = pumpbench.range_volts(os.environ.get("SIGNOFF_RANGE_SEL"))
+    range_sel = pumpbench.range_select(os.environ.get("SIGNOFF_RANGE_SEL"))
+    target = pumpbench.RANGES[range_sel]
+    charged = CHARGED_OFF if range_sel == 1 else ()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
     raw, devices = pumpbench.open_run(pumpbench.run_folder(), "startup")
@@ -25,8 +30,9 @@ def figure_lines():
 
     # find the schedule in the enable pin
     rises, falls = pumpbench.enable_edges(t, raw.vector("en"), vddd)
-    if len(rises) != 2 or len(falls) != 1:
-        raise pumpbench.BenchError(f"enable rose {len(rises)} and fell {len(falls)} times, expected 2 and 1")
+    if len(rises) != 2 + len(charged) or len(falls) != 1 + len(charged):
+        raise pumpbench.BenchError(f"enable rose {len(rises)} and fell {len(falls)} times, "
+                                   f"expected {2 + len(charged)} and {1 + len(charged)}")
     start, end = rises[0], falls[0]
 
     # settled error over the last whole limit cycles before the disable
@@ -46,7 +52,7 @@ def figure_lines():
         lines.append(f"# not settled into {BAND_PCT} % before the disable, {error}")
 
     # the restart must begin below 0.5 V
-    restart = float(waveform.mean_and_ripple(t, out, rises[1] - 1e-9, rises[1])[0])
+    restart = float(waveform.mean_and_ripple(t, out, rises[-1] - 1e-9, rises[-1])[0])
     lines.append(_figure("restart_vout_v", restart))
     if restart >= RESTART_LIMIT:
         raise pumpbench.BenchError(f"VOUT is {restart:.3f} V at the restart, not below {RESTART_LIMIT} V")
@@ -55,6 +61,11 @@ def figure_lines():
     lowest, node = pumpbench.lowest_stage1(raw, end - SETTLED_WINDOW, end)
     lines += [_figure("n1_min_v", lowest), f"# n1_min_v at node {node}"]
     lines += pumpbench.stress_lines(raw, devices, stage_nodes=False)
+
+    # hv stress from each disable with VOUT charged to a microsecond after its re-enable
+    if charged:
+        cases = [(name, falls[index], rises[index + 1]) for index, name in enumerate(charged)]
+        lines += pumpbench.reenable_lines(raw, devices, cases, REENABLE_SPAN)
 
     # well forward bias once the supply is up
     # Below a threshold of supply no channel conducts, so the wells follow the

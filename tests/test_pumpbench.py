@@ -310,6 +310,82 @@ class StressLinesTest(unittest.TestCase):
                 pumpbench.stress_lines(raw, parse_listing(self.LISTING))
 
 
+def bump(t, centre, peak, width=10e-9):
+    """A triangular excursion of the given peak at centre."""
+    return np.maximum(0.0, peak * (1 - np.abs(t - centre) / width))
+
+
+class ReenableLinesTest(unittest.TestCase):
+    LISTING = "\n".join([
+        "\tlisting",
+        "     1 : one hv switch",
+        "    11 : n.xb.nsg13_hv_pmos b_d b_g b_s b_b xb:sg13g2_hv_pmos_psp w= 1e-06 l= 4e-07",
+    ])
+    NAMES = ["time", "v(vout)", "v(b_d)", "v(b_g)", "v(b_s)", "v(b_b)"]
+    # disables at 1 and 4 us, re-enables at 1.2 and 5 us, each read for 1 us after
+    CASES = [("off_200ns", 1.0e-6, 1.2e-6), ("off_1us", 4.0e-6, 5.0e-6)]
+
+    def write(self, folder, first, second, late=0.0, names=None):
+        """Gate-to-body peaks of first and second inside the two windows, late just after the first."""
+        t = np.linspace(0, 8e-6, 80001)
+        body = 2.0 + bump(t, 1.9e-6, first - 2.0) + bump(t, 5.5e-6, second - 2.0) + bump(t, 2.25e-6, late)
+        columns = {"time": t, "v(vout)": 2.6 - 0.1 * (t > 1.1e-6) - 0.4 * (t > 4.5e-6),
+                   "v(b_d)": np.full_like(t, 1.0), "v(b_g)": np.zeros_like(t),
+                   "v(b_s)": np.full_like(t, 1.0), "v(b_b)": body}
+        names = names or self.NAMES
+        path = os.path.join(folder, "run.raw")
+        write_raw(path, names, ["time"] + ["voltage"] * (len(names) - 1), np.column_stack([columns[n] for n in names]))
+        return pumpbench.read_raw(path)
+
+    def figures(self, raw):
+        lines = pumpbench.reenable_lines(raw, parse_listing(self.LISTING), self.CASES, 1e-6)
+        return dict(line.split(" = ") for line in lines if not line.startswith("#")), lines
+
+    def test_known_peaks_either_order(self):
+        print("hv peak of each disable and the worse of the two, in both orders")
+        for first, second, worse in ((3.1, 3.4, "off_1us"), (3.4, 3.1, "off_200ns")):
+            with tempfile.TemporaryDirectory() as folder:
+                figures, lines = self.figures(self.write(folder, first, second))
+            self.assertAlmostEqual(float(figures["off_200ns_hv_max_v"]), first, places=4)
+            self.assertAlmostEqual(float(figures["off_1us_hv_max_v"]), second, places=4)
+            self.assertAlmostEqual(float(figures["reenable_hv_max_v"]), 3.4, places=4)
+            self.assertIn(f"in the {worse} case", lines[-1])
+            self.assertIn("g-b", lines[-1])
+
+    def test_vout_at_reenable(self):
+        print("VOUT at each re-enable")
+        with tempfile.TemporaryDirectory() as folder:
+            figures, _ = self.figures(self.write(folder, 3.1, 3.2))
+        self.assertAlmostEqual(float(figures["off_200ns_vout_v"]), 2.5, places=6)
+        self.assertAlmostEqual(float(figures["off_1us_vout_v"]), 2.1, places=6)
+
+    def test_window_ends_a_span_after_the_reenable(self):
+        print("a peak past the span after the re-enable is not read")
+        with tempfile.TemporaryDirectory() as folder:
+            figures, _ = self.figures(self.write(folder, 3.1, 3.2, late=1.5))
+        self.assertAlmostEqual(float(figures["reenable_hv_max_v"]), 3.2, places=4)
+
+    def test_reenable_before_disable_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, 3.1, 3.2)
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.reenable_lines(raw, parse_listing(self.LISTING), [("off", 2e-6, 1e-6)], 1e-6)
+            with self.assertRaises(pumpbench.BenchError):
+                pumpbench.reenable_lines(raw, parse_listing(self.LISTING), [], 1e-6)
+
+    def test_missing_output_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, 3.1, 3.2, names=[name for name in self.NAMES if name != "v(vout)"])
+            with self.assertRaises((KeyError, ValueError)):
+                self.figures(raw)
+
+    def test_window_past_the_record_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            raw = self.write(folder, 3.1, 3.2)
+            with self.assertRaises(StressError):
+                pumpbench.reenable_lines(raw, parse_listing(self.LISTING), [("off", 7e-6, 7.5e-6)], 1e-6)
+
+
 class BlockDevicesTest(unittest.TestCase):
     LISTING = "\n".join([
         "\tlisting",

@@ -229,6 +229,33 @@ def forward_lines(raw, devices, t0, t1, printed):
     return _peak_lines(results, (("well_fwd_max_v", printed),))
 
 
+def reenable_lines(raw, devices, cases, span):
+    """hv stress and VOUT of each disable and re-enable with VOUT charged, and the worst case.
+
+    Each case is (name, disable time, re-enable time). Its window runs from the
+    disable to span after the re-enable. Prints NAME_vout_v at the re-enable and
+    NAME_hv_max_v for each case, then reenable_hv_max_v, the larger of them.
+    """
+    if not cases:
+        raise BenchError("no disable to read")
+    t = raw.time
+    out = raw.vector("vout")
+    lines = []
+    worst = None
+    for name, off, on in cases:
+        if not off < on:
+            raise BenchError(f"the {name} disable at {off:.4g} s does not end before its re-enable at {on:.4g} s")
+        peak = device_stress(raw, devices, off, on + span)["hv_max_v"]
+        lines += [_figure(f"{name}_vout_v", float(np.interp(on, t, out))), _figure(f"{name}_hv_max_v", peak.value),
+                  f"# {name}_hv_max_v at {peak.device.label} {peak.detail}, t = {peak.time * 1e6:.4f} us"]
+        if worst is None or peak.value > worst[1].value:
+            worst = (name, peak)
+    name, peak = worst
+    lines += [_figure("reenable_hv_max_v", peak.value),
+              f"# reenable_hv_max_v in the {name} case, at {peak.device.label} {peak.detail}, t = {peak.time * 1e6:.4f} us"]
+    return lines
+
+
 def lowest_stage1(raw, t0, t1):
     """Lowest stage-1 node in [t0, t1], with its name."""
     t = raw.time
