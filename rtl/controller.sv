@@ -80,9 +80,10 @@ module controller #(
     else if (next_run) main_next = {!ph_a, ph_a};
     else main_next = {ph_a, ph_b};
 
+    // The aux pump keeps its lead steps through the precharge cycle, so the partner's
+    // precharge pulse pulls an input switch's gate to 0 V only while that switch's well is low.
     case (next_mode)
-      LEAD:      aux_next = 2'b10;
-      PRECHARGE: aux_next = 2'b01;
+      LEAD, PRECHARGE: aux_next = 2'b10;
       default: begin
         if (mode == PRECHARGE || (next_run && fast)) aux_next = 2'b10;
         else if (next_run) aux_next = {!aph_a, aph_a};
@@ -144,7 +145,7 @@ module controller #(
         {aph_a, aph_b} <= aux_next;
       end else if (beat == 2'd1) begin
         if (split) {ph_a, ph_b} <= 2'b01;
-        if (split || mode == LEAD) {aph_a, aph_b} <= 2'b01;
+        if (split || mode == LEAD || mode == PRECHARGE) {aph_a, aph_b} <= 2'b01;
       end
       cmp_clk <= (mode != IDLE) && (beat == 2'd2);
     end

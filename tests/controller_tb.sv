@@ -148,12 +148,8 @@ module controller_lane #(
     endcase
 
     case (cycle_type)
-      C_LEAD: begin
+      C_LEAD, C_PRE: begin
         aux_first = STATE_A;
-        aux_second = STATE_B;
-      end
-      C_PRE: begin
-        aux_first = STATE_B;
         aux_second = STATE_B;
       end
       default: begin
