@@ -68,10 +68,10 @@ Start-up
 
 After EN rises the controller synchronises it with two flops and runs the auxiliary pump alone for
 eight cycles (0.4 us), so the switch wells rise ahead of the pump nodes. One cycle then precharges
-both stage-1 nodes to VDD with every main plate low, and the main pump starts at full rate. From
-0 V the output reaches the 3 % band of the 2.6 V range about 1.9 us after EN at the typical corner
-(figure below, start-up bench with the extracted core and model bench, both from the CI run of commit
-4fee1f6). Every node may start at 0 V.
+both stage-1 nodes to VDD with every main plate low while the auxiliary pump keeps running, and the
+main pump starts at full rate. From 0 V the output reaches the 3 % band of the 2.6 V range about
+1.9 us after EN at the typical corner (figure below, start-up bench with the extracted core and model
+bench, both from the CI run of commit 4fee1f6). Every node may start at 0 V.
 
 .. image:: startup.png
 

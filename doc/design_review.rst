@@ -285,3 +285,8 @@ their findings point at open items in ``signoff/pending`` until they are built.
        start near their settled value and run 1.2 us, and the divider keeps its schematic in the
        whole-circuit and trim benches.
      - the CI time and each bench's CPU time, printed by ``.ci/run``; open item longest_run_time
+   * - A re-enable with VOUT charged: the precharge cycle pulled an input switch's gate to 0 V under
+       its boosted well (3.357 V at ff_cold).
+     - medium
+     - The auxiliary pump keeps stepping through the precharge cycle.
+     - reenable_hv_stress and hv_stress_startup at every corner
