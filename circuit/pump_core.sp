@@ -92,7 +92,7 @@ xab an1b an2b an1a an2a vwell vdd vss apl1b apl2b aprgb aw1b aw2b awob aux_branc
 xcw vwell vss cap_cmim w=18u l=18u
 * 0.5 pF holds vwell between aux packets
 
-* hold vwell at vdd while disabled
+* pull vwell toward vdd while disabled
 * The enable edge kicks hg up to about vdd through xck, so the hold lets go
 * before the auxiliary pump starts; xhu then keeps hg on vwell.
 xh vdd hg vwell vwell sg13_hv_pmos w=1u l=1u

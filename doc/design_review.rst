@@ -97,7 +97,7 @@ that is not built yet points at its open item in ``signoff/pending``.
      - startup and steady lv stress at ff_hot (open); kitcells; lv_own_max_v
    * - Start-up forward-biases the wells before VWELL and the auxiliary nodes are up, and nothing fails.
      - medium
-     - Partly. VWELL is held at VDD while disabled, the auxiliary precharges stay on in reset and
+     - Partly. A hold pulls VWELL toward VDD while disabled, the auxiliary precharges stay on in reset and
        while disabled, and each auxiliary switch has a well that a pair of small PMOS holds at its
        higher terminal. The worst forward bias after the supply ramp fell from 1.43 V to 0.85 V (CI of
        commit edd29b1, extracted core), now

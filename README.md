@@ -10,8 +10,9 @@ input switch and the output switch of each branch are driven by control inverter
 gate falls to the partner's precharge gate, 0 V during the refill, and the output switch's gate falls
 to its own N1, which sits at VDD while its N2 is boosted. A smaller auxiliary pump of the same form
 runs on the same phases and holds the n-well of every main switch at the matching node of its own
-cycle, and each auxiliary switch has a well held at its higher terminal. VWELL is held at VDD while
-the pump is disabled. A bootstrapped precharge sets the stage-1 nodes to VDD. A rhigh divider and a
+cycle, and each auxiliary switch has a well held at its higher terminal. While the pump is disabled
+VWELL is not held above a charged VOUT, so the output switches' well junctions are then forward
+biased (datasheet, Enable and disable). A bootstrapped precharge sets the stage-1 nodes to VDD. A rhigh divider and a
 clocked comparator close the loop by skipping pump cycles, and a SystemVerilog controller makes the
 phases from an 80 MHz clock.
 

@@ -9,7 +9,7 @@ nodes, which are the wells of the main precharge switches, sat a threshold below
 
 ## Attempts
 
-1. VWELL is held at VDD while the pump is disabled, by an hv PMOS from VDD whose gate a weak
+1. VWELL is pulled toward VDD while the pump is disabled, by an hv PMOS to VDD whose gate a weak
    cascoded pull-down takes to 0 V. The enable edge kicks the gate up through a capacitor so that the
    hold lets go before the auxiliary pump starts, and a PMOS from VWELL then keeps the gate on VWELL.
    The controller keeps the auxiliary precharges on in reset and while disabled, so the auxiliary
