@@ -10,7 +10,10 @@ against the opposite resistor and capacitor corners. CI does not run them. You r
 which runs every bench of ``signoff/crossings.toml`` (core, openloop, trim, startup and steady) at
 the four crossings below with the CI settings, about 12,000 CPU s. The pump core is the drawn one,
 extracted, as in the sign-off of the whole pump. The figures below come from that command on a
-clean clone of commit 4fee1f6, the circuit of the README's results.
+clean clone of commit 4fee1f6. The circuit of the README's results differs from it only in the
+controller's precharge cycle (design failure note on the re-enable with VOUT charged), and its
+start-up bench adds two disables with VOUT charged in the 2.6 V range. The crossings were not run
+again on it.
 
 .. list-table:: Corners
    :header-rows: 1

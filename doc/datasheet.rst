@@ -72,7 +72,7 @@ eight cycles (0.4 us), so the switch wells rise ahead of the pump nodes. One cyc
 both stage-1 nodes to VDD with every main plate low while the auxiliary pump keeps running, and the
 main pump starts at full rate. From 0 V the output reaches the 3 % band of the 2.6 V range about
 1.9 us after EN at the typical corner (figure below, start-up bench with the extracted core and model
-bench, both from the CI run of commit 4fee1f6). Every node may start at 0 V.
+bench, both from the CI run of commit 5328311). Every node may start at 0 V.
 
 .. image:: startup.png
 
@@ -194,8 +194,8 @@ has one packet for both. In regulation the circuit idles for several cycles betw
 at ss_cold in the 2.0 V range its packets run up to 7 % above the table, which moves the model's
 mean by less than 5 mV (review of the model, from the steady run at ss_cold with the extracted core
 and the model in Icarus). The model's mean output lies within 7.3 mV of the transistors' at every
-corner and range in the CI run of commit baff186, and within 10.0 mV (tt, 2.6 V range) in the CI run
-of commit 4fee1f6.
+corner and range in the CI run of commit baff186, and within 10.0 mV (tt, 2.6 V range) in the CI runs
+of commits 4fee1f6 and 5328311.
 
 Results
 -------
@@ -211,7 +211,7 @@ controller rows come from its RTL in Icarus and from the routed controller. Rows
 listed in ``signoff/pending`` with the reason and the attempts made. The plots above come from the
 same CI run (``tools/datasheet_plots.py``).
 
-The table below was generated from the CI run of commit 4fee1f6 at all four corners (``make
+The table below was generated from the CI run of commit 5328311 at all four corners (``make
 datasheet``), as were the plots above; the README gives the same run's main figures.
 
 .. include:: datasheet_results.rst
@@ -224,9 +224,10 @@ comparator clock from CLK with both clock edges. It goes through the stock OpenR
 sg13g2_stdcell (``flow/run.sh``) and is timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners with a 5 % derate. In the CI run of commit baff186 it routed with no violation in
 150 cells, with 0.865 ns of setup slack (on the decision input) and 0.147 ns of hold slack, and the
-flow reported 144 uW at the typical corner (the same slacks and power in the CI run of commit
-4fee1f6), most of it the clock pins of its 23 flip-flops. The
-flow's own ``make lvs`` fails as installed and is not run, so the routed controller has no LVS check.
+flow reported 144 uW at the typical corner, most of it the clock pins of its 23 flip-flops. In the
+CI run of commit 5328311 it routed with no violation in 142 cells, with 0.875 ns of setup slack,
+0.143 ns of hold slack and 144 uW. The flow's own ``make lvs`` fails as installed and is not run, so
+the routed controller has no LVS check.
 
 .. image:: layout.png
 

@@ -1,6 +1,6 @@
-.. Written by tools/datasheet_table.py from spec/values.csv of the CI run of commit 4fee1f6.
+.. Written by tools/datasheet_table.py from spec/values.csv of the CI run of commit 5328311.
 
-Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and 2.6 V ranges; a span covers the mismatch samples.
+Figures of the CI run of commit 5328311. Two figures in a cell are the 2.0 V and 2.6 V ranges; a span covers the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - Status
    * - function_typical: Start-up from 0 V: settled output error, whole circuit at the typical corner
      - at most 3 %
-     - 0.3118 / 0.1551
+     - 0.3982 / 0.09417
      -  
      -  
      -  
@@ -23,10 +23,10 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - met
    * - function_corners: Start-up from 0 V: settled output error, whole circuit, every corner
      - at most 3 %
-     - 0.3118 / 0.1551
-     - 1.178 / 0.6508
-     - 0.07017 / 0.4462
-     - 0.1763 / 0.5627
+     - 0.3982 / 0.09417
+     - 0.9565 / 0.6769
+     - 0.1698 / 0.4982
+     - 0.147 / 0.4369
      - transistors, extracted core
      - met
    * - open_loop_output: Open-loop output at 10 uA and VDD 1.14 V, extracted core
@@ -39,10 +39,10 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - met
    * - regulated_error: Mean regulated output error after trim, 10 uA into 50 pF
      - at most 3 %
-     - 0.3633 / 0.2781
-     - 1.004 / 0.5623
-     - 0.02405 / 0.505
-     - 0.07119 / 0.559
+     - 0.2952 / 0.2771
+     - 0.9631 / 0.5548
+     - 0.02121 / 0.4339
+     - 0.07752 / 0.5619
      - transistors, extracted core
      - met
    * - trimmed_threshold: Trimmed threshold error of divider and comparator, each mismatch sample at every corner, trimmed at 1.2 V and 27 C
@@ -63,50 +63,50 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - reported
    * - ripple: Output ripple peak-to-peak, 10 uA into 50 pF
      - at most 160 mV
-     - 47.24 / 45.96
-     - 36.82 / 54.75
-     - 65.24 / 80.8
-     - 68.89 / 78.17
+     - 47.17 / 45.96
+     - 36.79 / 54.75
+     - 65.26 / 80.8
+     - 68.88 / 78.17
      - transistors, extracted core
      - met
    * - ripple_stretch: Output ripple peak-to-peak, stretch goal
      - at most 100 mV (stretch)
-     - 47.24 / 45.96
-     - 36.82 / 54.75
-     - 65.24 / 80.8
-     - 68.89 / 78.17
+     - 47.17 / 45.96
+     - 36.79 / 54.75
+     - 65.26 / 80.8
+     - 68.88 / 78.17
      - transistors, extracted core
      - met
    * - lv_stress_startup: Largest sg13_lv terminal-pair voltage during start-up
      - at most 1.32 V
      - 1.241 / 1.249
-     - 1.221 / 1.219
+     - 1.219 / 1.219
      - 1.367 / 1.375
      - 1.369 / 1.379
      - transistors, extracted core
      - not met
    * - lv_stress_steady: Largest sg13_lv terminal-pair voltage in steady state
      - at most 1.32 V
-     - 1.236 / 1.237
-     - 1.228 / 1.219
+     - 1.236 / 1.236
+     - 1.228 / 1.225
      - 1.362 / 1.362
-     - 1.365 / 1.365
+     - 1.362 / 1.365
      - transistors, extracted core
      - not met
    * - hv_stress_startup: Largest sg13_hv terminal-pair voltage during start-up
      - at most 3.3 V
-     - 2.881 / 2.881
-     - 2.744 / 2.725
-     - 3.186 / 3.186
+     - 2.883 / 2.883
+     - 2.762 / 2.737
+     - 3.187 / 3.187
      - 3.228 / 3.228
      - transistors, extracted core
      - met
    * - hv_stress_steady: Largest sg13_hv terminal-pair voltage in steady state
      - at most 3.3 V
      - 2.301 / 2.257
-     - 2.219 / 2.43
-     - 2.56 / 2.54
-     - 2.63 / 2.548
+     - 2.219 / 2.431
+     - 2.561 / 2.541
+     - 2.628 / 2.548
      - transistors, extracted core
      - met
    * - analog_power: Analog supply power, 2.6 V range, 10 uA load, phase drivers included
@@ -121,16 +121,16 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - at most 10 us
      - 1.531 / 1.931
      - 1.931 / 2.506
-     - 1.181 / 1.456
-     - 1.271 / 1.481
+     - 1.206 / 1.456
+     - 1.266 / 1.481
      - model
      - met
    * - model_agreement: Model mean regulated output against the transistors' mean in the same steady-state run (model)
      - at most 20 mV
-     - 6.491 / 9.96
-     - 8.37 / 0.7317
-     - 2.676 / 4.133
-     - 2.683 / 7.243
+     - 4.584 / 10.01
+     - 7.624 / 0.424
+     - 2.732 / 5.968
+     - 2.646 / 7.158
      - transistors, extracted core
      - met
    * - logic_bench: Self-checking controller bench around the model: failed checks
@@ -159,7 +159,7 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - met
    * - flow_setup_slack: Worst setup slack at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.865
+     - 0.875
      -  
      -  
      -  
@@ -167,7 +167,7 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - met
    * - flow_hold_slack: Worst hold slack at the slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.147
+     - 0.143
      -  
      -  
      -  
@@ -175,7 +175,7 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - met
    * - controller_power: Controller power from the flow (reported)
      - reported (stretch)
-     - 143.9
+     - 144.4
      -  
      -  
      -  
@@ -185,38 +185,46 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - at most 0.4 V
      - 0.8823 / 0.8823
      - 0.9296 / 0.9296
-     - 0.7817 / 0.7817
+     - 0.7817 / 0.8596
      - 0.9757 / 0.9757
      - transistors, extracted core
      - not met
    * - steady_well_forward: Worst PMOS well forward bias in steady state
      - at most 0.4 V
-     - 0.3779 / 0.378
-     - 0.357 / 0.3549
+     - 0.3771 / 0.3772
+     - 0.3572 / 0.3552
      - 0.4946 / 0.481
-     - 0.422 / 0.4101
+     - 0.441 / 0.4099
      - transistors, extracted core
      - not met
    * - open_loop_settled: Open-loop output, mean of the last window less that of the window before
      - at most 2 mV
-     - 0.185
-     - 0.958
-     - 0.281
-     - 0.118
+     - 0.124
+     - 1.075
+     - 0.243
+     - 0.078
      - transistors, extracted core
      - met
    * - output_switch_edge_reverse: Reverse charge through an output switch on its own plate edges, share of the average packet
      - at most 2 %
-     - 0.3611 / 0.5884
-     - 0.4693 / 0.9196
-     - 0.2798 / 0.431
-     - 0.2912 / 0.4256
+     - 0.3613 / 0.5884
+     - 0.4693 / 0.9201
+     - 0.2799 / 0.4303
+     - 0.2983 / 0.4256
+     - transistors, extracted core
+     - met
+   * - reenable_hv_stress: Largest sg13_hv terminal-pair voltage from a disable of 200 ns or 1 us while regulating to 1 us after the re-enable
+     - at most 3.3 V
+     - 2.632
+     - 2.672
+     - 2.623
+     - 2.616
      - transistors, extracted core
      - met
    * - lv_stress_own_startup: Largest sg13_lv terminal-pair voltage of the project's own blocks during start-up
      - at most 1.32 V (stretch)
      - 1.24 / 1.249
-     - 1.221 / 1.205
+     - 1.217 / 1.211
      - 1.367 / 1.375
      - 1.369 / 1.375
      - transistors, extracted core
@@ -224,9 +232,9 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
    * - lv_stress_own_steady: Largest sg13_lv terminal-pair voltage of the project's own blocks in steady state
      - at most 1.32 V (stretch)
      - 1.232 / 1.232
-     - 1.228 / 1.218
+     - 1.228 / 1.225
      - 1.36 / 1.36
-     - 1.365 / 1.365
+     - 1.36 / 1.365
      - transistors, extracted core
      - not met
    * - lv_stress_own_comparator: Largest sg13_lv terminal-pair voltage of the comparator, clocked by the controller's kit buffer
@@ -273,16 +281,16 @@ Figures of the CI run of commit 4fee1f6. Two figures in a cell are the 2.0 V and
      - at most 1.32 V (stretch)
      - 1.241 / 1.249
      - 1.219 / 1.219
-     - 1.366 / 1.375
+     - 1.362 / 1.375
      - 1.369 / 1.379
      - transistors, extracted core
      - not met
    * - lv_stress_kit_steady: Largest sg13_lv terminal-pair voltage of the controller's kit interface cells in steady state
      - at most 1.32 V (stretch)
-     - 1.236 / 1.237
+     - 1.236 / 1.236
      - 1.219 / 1.219
      - 1.362 / 1.362
-     - 1.358 / 1.358
+     - 1.362 / 1.358
      - transistors, extracted core
      - not met
    * - lv_stress_kit_cells: Largest sg13_lv terminal-pair voltage of a lone sg13g2_buf_2 and sg13g2_inv_1 on a 0.1 ns edge

@@ -31,38 +31,42 @@ phases from an 80 MHz clock.
 ## Results
 
 The datasheet (doc/datasheet.rst) lists every row of the specification with its limit. The figures
-below come from one `.ci/run` on a clean clone of commit 4fee1f6 on this machine (8 cores, 2,191 s
-and 14,554 CPU s in all, with the fourth corner ff_cold): the benches of `signoff run
+below come from one `.ci/run` on a clean clone of commit 5328311 on this machine (8 cores, 3,178 s
+and 21,145 CPU s in all, with the fourth corner ff_cold): the benches of `signoff run
 signoff/boostpump.toml`, whose whole-circuit benches simulate the drawn pump core from its
 extracted netlist, and `signoff run signoff/pump_core.toml` for the core alone. That run exited 0
-with SIGNOFF OPEN for the whole pump: every row that it missed stands in `signoff/pending`. No
-start-up, steady or open-loop run stopped, so none was run again; two of the 200 trim searches ran
-one search step again with a shorter step (design failure note on the step cap). Limits are the
-specification's; rows marked "own" are the project's own. The schematic core was not simulated on
-this circuit.
+with SIGNOFF OPEN for the whole pump: every row that it missed stands in `signoff/pending`. One
+steady run (ff_cold, 2.0 V range) was stopped by ngspice and ran through when run again with half
+the step cap, and two of the 200 trim searches ran one search step again with a shorter step
+(design failure note on the step cap). Limits are the specification's; rows marked "own" are the
+project's own. The schematic core was not simulated on this circuit.
 
 | Figure | tt | ss_cold | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Start-up error over two limit cycles, 2.0 / 2.6 V range | 0.31 / 0.16 % | 1.18 / 0.65 % | 0.07 / 0.45 % | 0.18 / 0.56 % | at most 3 % |
-| Settling into 3 % from enable, 2.0 / 2.6 V range, model | 1.53 / 1.93 us | 1.93 / 2.51 us | 1.18 / 1.46 us | 1.27 / 1.48 us | at most 10 us |
-| Steady error after trim, 2.0 / 2.6 V range | 0.36 / 0.28 % | 1.00 / 0.56 % | 0.02 / 0.51 % | 0.07 / 0.56 % | at most 3 % |
+| Start-up error over two limit cycles, 2.0 / 2.6 V range | 0.40 / 0.09 % | 0.96 / 0.68 % | 0.17 / 0.50 % | 0.15 / 0.44 % | at most 3 % |
+| Settling into 3 % from enable, 2.0 / 2.6 V range, model | 1.53 / 1.93 us | 1.93 / 2.51 us | 1.21 / 1.46 us | 1.27 / 1.48 us | at most 10 us |
+| Steady error after trim, 2.0 / 2.6 V range | 0.30 / 0.28 % | 0.96 / 0.55 % | 0.02 / 0.43 % | 0.08 / 0.56 % | at most 3 % |
 | Ripple, worst limit cycle of the steady window, 2.0 / 2.6 V range | 47 / 46 mV | 37 / 55 mV | 65 / 81 mV | 69 / 78 mV | at most 160 mV |
 | Open-loop output at 10 uA and 1.14 V, whole circuit | 2.938 V | 2.897 V | 2.953 V | 2.974 V | at least 2.8 V |
 | Open-loop output of the core alone | 2.950 V | 2.908 V | 2.973 V | 2.993 V | at least 2.8 V |
-| Largest hv terminal pair, start-up / steady | 2.881 / 2.301 V | 2.744 / 2.430 V | 3.186 / 2.560 V | 3.228 / 2.630 V | at most 3.3 V |
-| Largest lv pair of the project's own blocks, start-up (own) | 1.249 V | 1.221 V | 1.375 V | 1.375 V | at most 1.32 V (open) |
+| Largest hv terminal pair, start-up / steady | 2.883 / 2.301 V | 2.762 / 2.431 V | 3.187 / 2.561 V | 3.228 / 2.628 V | at most 3.3 V |
+| Largest hv terminal pair from a 200 ns or 1 us disable with VOUT charged to 1 us after the re-enable, 2.6 V range (own) | 2.632 V | 2.672 V | 2.623 V | 2.616 V | at most 3.3 V |
+| Largest lv pair of the project's own blocks, start-up (own) | 1.249 V | 1.217 V | 1.375 V | 1.375 V | at most 1.32 V (open) |
 | Lone kit buffer and inverter on a 0.1 ns edge | 1.238 V | 1.201 V | 1.346 V | 1.351 V | reported |
 | Analog supply power, 2.6 V range | 98.8 uW | | | | at most 130 uW |
 | Threshold after trim, 25 mismatch samples, both ranges | 0.31 to 1.54 % | 0.46 to 1.79 % | 0.38 to 1.73 % | 0.16 to 1.51 % | at most 3 % |
-| PMOS well forward bias, start-up after the ramp / steady (own) | 0.88 / 0.38 V | 0.93 / 0.36 V | 0.78 / 0.49 V | 0.98 / 0.42 V | at most 0.4 V (open) |
+| PMOS well forward bias, start-up after the ramp / steady (own) | 0.88 / 0.38 V | 0.93 / 0.36 V | 0.86 / 0.49 V | 0.98 / 0.44 V | at most 0.4 V (open) |
 | Comparator delay from CMP_CLK on 1 mV steps (own) | 3.71 ns | 3.99 ns | 3.89 ns | 2.91 ns | at most 4.2 ns |
 
-The worst open-loop output is 2.897 V at ss_cold, 97 mV above its limit, and every open-loop run's
-last two windows agreed within 1 mV. The three planted faults of `signoff/boostpump.toml` and the
-layout fault of `signoff/pump_core.toml` were caught, and the core alone signed off (SIGNOFF PASS).
-The rows that are not met are described in `signoff/pending` and in the design failure notes in
-doc/failures. CI prints the CPU time of each bench. In that run each start-up run took 473 to 565
-CPU s and each steady run with its block run for the model 470 to 515 s.
+The start-up bench in the 2.6 V range disables the pump for 200 ns and then for 1 us while it
+regulates, before the disable that empties VOUT, so its hv row also covers a re-enable with VOUT
+charged. The worst open-loop output is 2.897 V at ss_cold, 97 mV above its limit, and every open-loop
+run's last two windows agreed within 1.1 mV. The three planted faults of `signoff/boostpump.toml` and
+the layout fault of `signoff/pump_core.toml` were caught, and the core alone signed off (SIGNOFF
+PASS). The rows that are not met are described in `signoff/pending` and in the design failure notes
+in doc/failures. CI prints the CPU time of each bench. In that run each start-up run took 622 to 748
+CPU s in the 2.0 V range and 1,044 to 1,163 s in the 2.6 V range, and each steady run with its block
+run for the model 597 to 636 s, 936 s for the one that was run again.
 
 ## Drawn core
 

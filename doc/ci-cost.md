@@ -119,3 +119,17 @@ again; two trim searches ran one step each again at a 0.2 ns cap, a few seconds 
 that stops near its end and is run again would take about 1,340 CPU s (565 s stopped, then 1.37
 times that for the rerun), within the 30-minute limit of a run; if it were the last run to finish,
 CI would take about 50 minutes.
+
+## With the re-enable case
+
+`.ci/run` on a clean clone of commit 5328311 exited 0 in 3,178 s, and the CPU times that it printed
+add up to 21,145 s: start-up 7,232 s over 8 runs, steady 5,254 s over 8, trim 4,740 s over 200,
+model 1,086 s, open loop 760 s, the planted faults 1,835 s and the rest below 200 s. The start-up
+bench in the 2.6 V range now also disables the pump for 200 ns and for 1 us with VOUT charged, each
+followed by 1 us of regulation, so that run simulates 8.65 us instead of 5.45 us: 1,044 to 1,163
+CPU s against 622 to 748 s for the 2.0 V range. That case adds about 1,700 CPU s. The trim,
+steady and open-loop decks, which did not change, cost about a third more than in the CI run of
+commit 4fee1f6 (trim 4,740 against 3,579 s), so this machine ran slower that day; the cause was not
+measured. One steady run (ff_cold, 2.0 V range) stopped and was run again with half the step cap,
+936 CPU s in all against about 620 s for the others.
+

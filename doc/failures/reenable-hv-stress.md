@@ -38,13 +38,13 @@ cycle, so each precharge pulse reaches an input switch's gate only while that sw
 Each main precharge switch then also has its well on an auxiliary N1 that is not boosted. The core
 and its layout are unchanged.
 
-The same runs on commit 4c23d3b gave these figures:
+The same runs on commit 4c23d3b gave these figures, and the CI run of commit 5328311 gave the same:
 
 | Corner | Largest hv pair, 200 ns / 1 us | Start-up row over the whole run | Well forward bias (own row) |
 |---|---|---|---|
 | tt | 2.632 / 2.350 V | 2.883 V | 0.882 V |
 | ss_cold | 2.672 / 2.355 V | 2.737 V | 0.930 V |
-| ff_hot | 2.623 / 2.562 V | 3.186 V | 0.860 V |
+| ff_hot | 2.623 / 2.562 V | 3.187 V | 0.860 V |
 | ff_cold | 2.616 / 2.573 V | 3.228 V | 0.976 V |
 
 The well forward bias figures of the start-up bench are the same as before the fix at every

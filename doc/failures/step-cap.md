@@ -128,7 +128,9 @@ commit, the start-up run at ff_cold_low in the 2.6 V range stopped again 3.315 u
 commit 1e51038, and the steady run at the same crossing and range stopped 1.415 us into its run; both
 ran through when run again with half the cap, with every figure within its row (doc/crossings.rst).
 So the 0.1 ns cap alone still does not carry every run through, and the two stops stay listed in
-signoff/pending. The direction left is a comparator whose regeneration spans several steps; beyond the 2 fF on
+signoff/pending. In `.ci/run` on a clean clone of commit 5328311, whose controller adds auxiliary
+steps to the precharge cycle, the steady run at ff_cold in the 2.0 V range stopped 0.566 us into its
+run, in that cycle, and ran through when run again with half the cap. The direction left is a comparator whose regeneration spans several steps; beyond the 2 fF on
 the latch outputs it was not tried, and the decision-time row leaves about 0.2 ns for it at ss_cold
 (3.99 ns against 4.2 ns). 2 fF more on the output latch's nodes (p1, p2, q, qb) gave 4.10 ns on the
 comparator bench at ss_cold, on a copy of commit 1e51038.
