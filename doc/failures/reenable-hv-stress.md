@@ -54,3 +54,7 @@ tt from 0.865 to 0.981 V, at the output switch's control NMOS of branch A in the
 after a start from 0 V: branch B's N1 now precharges to 1.18 V instead of 1.05 V while branch
 A's N1 still sits near 0.5 V, so that NMOS pulls the output switch's gate down to branch A's N1 before the first boost.
 Its worst over the corners stays at 0.985 V (ss_cold, in the lead).
+
+The steady bench starts through the same precharge cycle. In the CI run of commit 5328311 its well
+forward bias at ff_cold is 0.441 V (2.0 V range), against 0.42 V in the CI run of commit 4fee1f6, and
+its lv pairs moved by 6 mV or less and its hv pairs by 2 mV or less.
