@@ -47,9 +47,10 @@ The same runs on commit 4c23d3b gave these figures, and the CI run of commit 532
 | ff_hot | 2.623 / 2.562 V | 3.187 V | 0.860 V |
 | ff_cold | 2.616 / 2.573 V | 3.228 V | 0.976 V |
 
-The well forward bias figures of the start-up bench are the same as before the fix at every
-corner, and its lv pairs are the same but at ss_cold, where the project's own blocks reach 1.211 V
-instead of 1.205 V. The isolated p-well figure of the start-up bench (`body_fwd_max_v`, no row) rose at
+In these 2.6 V range runs the start-up bench's well forward bias figures are the same as before
+the fix at every corner, and its lv pairs are the same but at ss_cold, where the project's own
+blocks reach 1.211 V instead of 1.205 V. In the 2.0 V range the CI run of commit 5328311 gives them
+1.217 V at ss_cold, against 1.221 V in the CI run of commit 4fee1f6. The isolated p-well figure of the start-up bench (`body_fwd_max_v`, no row) rose at
 tt from 0.865 to 0.981 V, at the output switch's control NMOS of branch A in the first main cycle
 after a start from 0 V: branch B's N1 now precharges to 1.18 V instead of 1.05 V while branch
 A's N1 still sits near 0.5 V, so that NMOS pulls the output switch's gate down to branch A's N1 before the first boost.
