@@ -17,9 +17,10 @@ Boost pump start-up from 0 V, disable and restart
 * regulation; then off until VOUT is below 0.5 V, and restart only through the
 * re-enable
 .param t_en1=0.35u
+.param off_short=0.2u off_long=1u t_after=1u
 .param t_short={t_en1 + 4.0u}
-.param t_long={t_short + 1.2u}
-.param t_off={t_short + range_sel*3.2u}
+.param t_long={t_short + off_short + t_after}
+.param t_off={t_short + range_sel*(off_short + off_long + 2*t_after)}
 .param t_en2={t_off + 0.5u}
 .param t_stop={t_en2 + 0.6u}
 
@@ -37,8 +38,9 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 0.3u 0 0.3001u {vddd})
 rrst rst_source rst_n 1k
 ven en_main 0 pwl(0 0 {t_en1} 0 {t_en1+0.1n} {vddd} {t_off} {vddd} {t_off+0.1n} 0 {t_en2} 0 {t_en2+0.1n} {vddd})
-vpulse en_source en_main pwl(0 0 {t_short} 0 {t_short+0.1n} {-vddd*range_sel} {t_short+0.2u} {-vddd*range_sel}
-+ {t_short+0.2001u} 0 {t_long} 0 {t_long+0.1n} {-vddd*range_sel} {t_long+1u} {-vddd*range_sel} {t_long+1.0001u} 0)
+vpulse en_source en_main pwl(0 0 {t_short} 0 {t_short+0.1n} {-vddd*range_sel} {t_short+off_short} {-vddd*range_sel}
++ {t_short+off_short+0.1n} 0 {t_long} 0 {t_long+0.1n} {-vddd*range_sel} {t_long+off_long} {-vddd*range_sel}
++ {t_long+off_long+0.1n} 0)
 ren en_source en 1k
 vrange range_source 0 {vddd*range_sel}
 rrange range_source range 1k

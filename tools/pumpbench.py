@@ -246,8 +246,8 @@ def reenable_lines(raw, devices, cases, span):
         if not off < on:
             raise BenchError(f"the {name} disable at {off:.4g} s does not end before its re-enable at {on:.4g} s")
         peak = device_stress(raw, devices, off, on + span)["hv_max_v"]
-        lines += [_figure(f"{name}_vout_v", float(np.interp(on, t, out))), _figure(f"{name}_hv_max_v", peak.value),
-                  f"# {name}_hv_max_v at {peak.device.label} {peak.detail}, t = {peak.time * 1e6:.4f} us"]
+        lines.append(_figure(f"{name}_vout_v", float(np.interp(on, t, out))))
+        lines += _peak_lines({name: peak}, ((name, f"{name}_hv_max_v"),))
         if worst is None or peak.value > worst[1].value:
             worst = (name, peak)
     name, peak = worst
