@@ -91,7 +91,7 @@ offset out.
 The ripple figures are the largest single limit cycle of the steady window. The trip point moves
 from cycle to cycle, so the output's peak-to-peak over a longer window is larger. At ff_cold in the
 2.6 V range, for example, the largest cycle was 78.2 mV and the peak-to-peak over the 2.8 us window
-85.4 mV (steady bench on commit 4c23d3b, read from its waveform).
+85.4 mV (steady bench with the extracted core on commit 4c23d3b, read from its waveform).
 
 .. image:: ripple.png
 
@@ -115,7 +115,7 @@ are then forward biased, and VOUT also discharges through them into VDD, faster 
 alone (open items disable_holds and disable_discharge). In a 1 us disable from the 2.6 V range
 VWELL fell to 1.43 to 1.57 V, VOUT stood up to 0.76 V (tt) and 0.83 V (ff_cold) above it, and VOUT
 fell 0.34 V (tt) and 0.38 V (ff_cold), where the 10 uA load and the divider take 0.22 to 0.23 V
-(start-up bench on commit 4c23d3b, read from its waveforms). A diode stack from VWELL to VOUT keeps
+(start-up bench with the extracted core on commit 4c23d3b, read from its waveforms). A diode stack from VWELL to VOUT keeps
 the well within 3.3 V above the output. A new enable repeats the start-up sequence from whatever
 level VOUT has reached.
 

@@ -4,9 +4,9 @@
 
 The start-up bench in the 2.6 V range disables the pump for 200 ns and then for 1 us while it
 regulates, and reads the largest hv pair from each disable to 1 us after its re-enable. On the circuit
-of commit 9f0b74e (`signoff sim signoff/boostpump.toml startup --at range_sel=1` at the four corners)
-the main stage-2 input switch of branch A reached these gate-to-body voltages, each in the precharge
-cycle of the restart:
+of commit 9f0b74e, with the extracted core (`signoff sim signoff/boostpump.toml startup --at
+range_sel=1` at the four corners), the main stage-2 input switch of branch A reached these
+gate-to-body voltages, each in the precharge cycle of the restart:
 
 | Corner | VOUT at the re-enable, 200 ns / 1 us | Largest hv pair, 200 ns / 1 us |
 |---|---|---|
